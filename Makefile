@@ -1,0 +1,43 @@
+# schema-gauge flows: netlists, layout, tests and sign-off
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS = lim_stage
+
+.PHONY: all netlists layout views signoff test
+
+all: netlists layout signoff
+
+# generated views land in build/ and are compared with the committed ones by signoff's rebuilt check
+netlists: $(CELLS:%=build/cells/%.spice)
+
+build/cells/%.spice: FORCE
+	$(PYTHON) -m gauge netlist $* --out $@
+
+build/layout/%.tcl: FORCE
+	$(PYTHON) -m gauge layout $* --out $@
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: build/layout/%.tcl layout/build.tcl
+	mkdir -p build/mag build/gds
+	CELL=$* TCL=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/mag/$*.magic.log 2>&1 \
+		|| { tail -30 build/mag/$*.magic.log; exit 1; }
+	test -s $@
+
+# copy the regenerated views over the committed ones (after a change of the generators)
+views: netlists $(CELLS:%=build/layout/%.tcl)
+	cp $(CELLS:%=build/cells/%.spice) cells/
+	cp $(CELLS:%=build/layout/%.tcl) layout/
+
+signoff: netlists layout
+	signoff lock
+	signoff run signoff/lim_amp.toml
+	signoff run signoff/wurx.toml
+
+test: netlists layout
+	$(PYTHON) -m pytest -q
+	$(MAKE) signoff
+
+FORCE:

@@ -1,0 +1,5 @@
+import sys
+
+from gauge.cli import main
+
+sys.exit(main())
