@@ -1,0 +1,1 @@
+"""Layout: Magic Tcl scripts that place the kit's generated devices and wire them."""
