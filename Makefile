@@ -31,13 +31,17 @@ views: netlists $(CELLS:%=build/layout/%.tcl)
 	cp $(CELLS:%=build/cells/%.spice) cells/
 	cp $(CELLS:%=build/layout/%.tcl) layout/
 
-signoff: netlists layout
+define run_signoff
 	signoff lock
 	signoff run signoff/lim_amp.toml
 	signoff run signoff/wurx.toml
+endef
+
+signoff: netlists layout
+	$(run_signoff)
 
 test: netlists layout
 	$(PYTHON) -m pytest -q
-	$(MAKE) signoff
+	$(run_signoff)
 
 FORCE:

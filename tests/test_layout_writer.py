@@ -151,15 +151,25 @@ def test_garbled_sizing_fails(tmp_path, change):
     assert not out.exists()
 
 
-@pytest.mark.skipif(shutil.which("magic") is None or not os.environ.get("PDK_ROOT"),
-                    reason="needs Magic on PATH and PDK_ROOT")
+def magic_build(tmp_path, tcl):
+    # no Magic or no kit fails here, never skips
+    assert shutil.which("magic"), "magic is not on PATH"
+    env = dict(os.environ, CELL="lim_stage", TCL=str(tcl), BUILD=str(tmp_path / "build"))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magic_rc()),
+                           str(ROOT / "layout" / "build.tcl")],
+                          cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          timeout=300)
+
+
+def test_magic_build_without_script_fails(tmp_path):
+    run = magic_build(tmp_path, tmp_path / "missing.tcl")
+    assert run.returncode != 0
+    assert not (tmp_path / "build" / "gds" / "lim_stage.gds").exists()
+
+
 def test_magic_builds_the_gds(tmp_path):
     tcl = writer.write("lim_stage", stage.hand_sizing(), COMMAND, tmp_path / "lim_stage.tcl")
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    env = dict(os.environ, CELL="lim_stage", TCL=str(tcl), BUILD=str(tmp_path / "build"))
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "build.tcl")],
-                         cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                         timeout=300)
+    run = magic_build(tmp_path, tcl)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log[-2000:]
     assert "build.tcl: error" not in log
