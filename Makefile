@@ -1,11 +1,14 @@
 # schema-gauge flows: netlists, layout, tests and sign-off
-PYTHON ?= python3
+VENV_PYTHON = build/venv/bin/python
+PYTHON ?= $(if $(wildcard $(VENV_PYTHON)),$(VENV_PYTHON),python3)
+# this tree's gauge ahead of any installed copy (signoff runs faults in a copy of the project)
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = lim_stage
 
-.PHONY: all netlists layout views signoff test
+.PHONY: all netlists layout views check-layout signoff test
 
 all: netlists layout signoff
 
@@ -26,6 +29,10 @@ build/gds/%.gds: build/layout/%.tcl layout/build.tcl
 		|| { tail -30 build/mag/$*.magic.log; exit 1; }
 	test -s $@
 
+# layer check of the built layouts: guard rings, common centroid, dummies (reads build/, builds nothing)
+check-layout:
+	$(PYTHON) -m gauge.checks.guard $(CELLS)
+
 # copy the regenerated views over the committed ones (after a change of the generators)
 views: netlists $(CELLS:%=build/layout/%.tcl)
 	cp $(CELLS:%=build/cells/%.spice) cells/
@@ -42,6 +49,7 @@ signoff: netlists layout
 
 test: netlists layout
 	$(PYTHON) -m pytest -q
+	$(MAKE) check-layout
 	$(run_signoff)
 
 FORCE:

@@ -16,6 +16,16 @@ def xhigh_po_length_um(r_ohm: float, w_um: float = 0.35) -> float:
 
 
 @dataclass(frozen=True)
+class MatchedGroup:
+    """Devices drawn as a matched set, told apart by the net on one terminal."""
+    name: str
+    device: str                 # kit device key
+    nets: tuple[str, str]       # A and B: the gate (MOS) or an end (resistor)
+    tie_net: str                # the well's net: the guard ring and the dummies' tie-off
+    common_centroid: bool
+
+
+@dataclass(frozen=True)
 class StageSizing:
     name: str
     tail_ua: float
@@ -46,6 +56,14 @@ class StageSizing:
         if self.pair_fingers < 1 or self.tail_fingers < 1:
             raise kit.SizeError(f"{self.name}: a device with no fingers")
         return self
+
+    def matched_groups(self) -> tuple[MatchedGroup, ...]:
+        groups = {
+            "pair": MatchedGroup("pair", self.pair_device, ("INP", "INN"), "VSS", True),
+            # side by side between dummies, not common-centroid
+            "load": MatchedGroup("load", self.load_device, ("OUTN", "OUTP"), "VSS", False),
+        }
+        return tuple(groups[name] for name in self.matched)
 
     @property
     def pole_mhz(self) -> float:
