@@ -82,5 +82,38 @@ of known figures (`tests/test_stage_bench.py`): gain 2 gm R_L = 6 (15.56 dB),
 pole 1 / (2 pi 200 kOhm 50 fF) = 15.92 MHz, 3 uA and a 300 mV tail node.
 
 Not yet done for this cell: mismatch (its offset is the offset loop's to
-cancel, and comes with lim_amp's rows) and the layer checks of the ring,
-centroid and dummies, which extraction and LVS cannot see.
+cancel, and comes with lim_amp's rows).
+
+## Layer checks
+
+Extraction and LVS see devices and nets, not how they are drawn, so
+`gauge/checks/guard.py` (`make check-layout`) reads the built layout through
+Magic for each matched group that the sizing names (the pair and the loads). It
+flattens and extracts the cell, then checks three properties and prints a line
+for each.
+
+| property | passes when |
+|---|---|
+| guard_ring | the group's devices and dummies are enclosed by a closed ring in each of tap, li and met1, and the tap is on the group's well net (VSS), by Magic's own connectivity |
+| common_centroid | the A and B fingers' centroids lie within one 5 nm grid step on both axes, and the order is mirror-symmetric in every row or point-symmetric over the rows; asked for the pair only, the loads are side by side |
+| dummies | each row of the group ends in a tied-off dummy (gate on VSS, or both resistor ends on one net) of the group's finger size at both ends |
+
+A missing layout, a missing cell, a group whose nets are not found, a garbled
+file or any Magic error stops the check with a failure. The fault
+no_guard_ring (`tests/faults/no_guard_ring.tcl`) deletes the ring's tap and
+contacts from the built layout, and signoff's faults check shows the layer check
+catching it (`signoff run signoff/lim_amp.toml --only faults` at commit ecaa3f2).
+
+What the other checks see of a damaged ring, from `signoff run
+signoff/lim_amp.toml --only drc,lvs,pex` on a copy of the project with the
+damage applied (the layout as at commit 4fee4e8, unchanged since), and from
+`make check-layout` at commit ecaa3f2 on the same copies:
+
+| damage | LVS | DRC | layer check |
+|---|---|---|---|
+| ring's tap and contacts deleted (the fault) | fails: the pair's bodies land on an untied substrate net, because the ring is this cell's only substrate tap | fails: LU.2, n-diffusion farther than 15 um from a p-tap | fails: open in tap |
+| a 1 um gap cut through the ring's left side in every layer | matches (5 devices and 7 ports) | fails only where the cut crosses contacts (licon.7, li.5) | fails: open in tap, li, met1 |
+
+So LVS sees the deleted ring only because nothing else in lim_stage taps the
+substrate. A ring with a gap, or a ring deleted from a block with other taps,
+extracts to the same netlist, and the layer check is what catches it.
