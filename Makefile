@@ -8,9 +8,9 @@ export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = lim_stage
 
-.PHONY: all netlists layout views check-layout signoff test
+.PHONY: all netlists layout tables views check-layout signoff test
 
-all: netlists layout signoff
+all: netlists layout tables signoff
 
 # generated views land in build/ and are compared with the committed ones by signoff's rebuilt check
 netlists: $(CELLS:%=build/cells/%.spice)
@@ -22,6 +22,13 @@ build/layout/%.tcl: FORCE
 	$(PYTHON) -m gauge layout $* --out $@
 
 layout: $(CELLS:%=build/gds/%.gds)
+
+# device tables at every corner, one ngspice process a corner, all in parallel
+CORNERS = tt ss_hot ff_cold sf fs
+tables: $(CORNERS:%=build/tables/%.npz)
+
+$(CORNERS:%=build/tables/%.npz) &: gauge/tables.py gauge/spice.py gauge/templates/sweep.spice.j2 gauge/kit.py
+	$(PYTHON) -m gauge tables --out build/tables
 
 build/gds/%.gds: build/layout/%.tcl layout/build.tcl
 	mkdir -p build/mag build/gds
@@ -47,7 +54,7 @@ endef
 signoff: netlists layout
 	$(run_signoff)
 
-test: netlists layout
+test: netlists layout tables
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
 	$(run_signoff)

@@ -25,7 +25,14 @@ def main(argv=None) -> int:
         sub = commands.add_parser(name)
         sub.add_argument("cell")
         sub.add_argument("--out", type=Path, required=True)
+    sub = commands.add_parser("tables")
+    sub.add_argument("--corners", nargs="*", help="corner names; default every corner of the limits")
+    sub.add_argument("--limits", type=Path, default=Path("signoff/lim_amp.limits.toml"))
+    sub.add_argument("--out", type=Path, default=Path("build/tables"))
     args = parser.parse_args(argv)
+
+    if args.command == "tables":
+        return tables_command(args)
 
     try:
         sizing = sizing_of(args.cell)
@@ -35,6 +42,24 @@ def main(argv=None) -> int:
             from gauge.layout import writer
             writer.write(args.cell, sizing, f"gauge layout {args.cell}", args.out)
     except (kit.KitError, kit.SizeError) as error:
+        print(f"gauge: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def tables_command(args) -> int:
+    from gauge import spice, tables
+
+    try:
+        corners = kit.corners(args.limits)
+        if args.corners:
+            unknown = set(args.corners) - {c.name for c in corners}
+            if unknown:
+                raise kit.KitError(f"no corner {', '.join(sorted(unknown))} in {args.limits}")
+            corners = [c for c in corners if c.name in args.corners]
+        args.out.mkdir(parents=True, exist_ok=True)
+        tables.build(corners, args.out)
+    except (kit.KitError, kit.SizeError, spice.SpiceError, tables.TableError) as error:
         print(f"gauge: {error}", file=sys.stderr)
         return 1
     return 0

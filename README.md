@@ -16,11 +16,14 @@ sizing, figures and open items are in *lim_stage* (docs).
 
 | command | does |
 |---|---|
-| `make` | regenerates the netlists and layout scripts under `build/`, builds the layout with Magic, and runs sign-off |
-| `make test` | the same build, the tests (`pytest`), then sign-off of every configuration |
+| `make` | regenerates the netlists and layout scripts under `build/`, builds the layout with Magic, measures the device tables, and runs sign-off |
+| `make test` | the same build, the tests (`pytest`), the layer check of every layout, then sign-off of every configuration |
+| `make tables` | gm/ID, intrinsic-gain and fT tables of the three devices at the five corners, into `build/tables/` |
+| `make check-layout` | the layer check of guard rings, common centroid and dummies on the built layouts |
 | `make views` | copies the regenerated `cells/` and `layout/` views over the committed ones |
 | `python -m gauge netlist CELL --out FILE` | one cell's netlist |
 | `python -m gauge layout CELL --out FILE` | one cell's Magic Tcl |
+| `python -m gauge tables [--corners ...]` | the device tables of some corners |
 
 Both `make` and `make test` do their own set-up on a fresh machine, given the
 tools below. CI (`.ci/run`) makes a venv under `build/`, runs `make test`, and
