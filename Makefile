@@ -8,17 +8,17 @@ export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = lim_stage
 
-.PHONY: all netlists layout tables views check-layout signoff test
+.PHONY: all netlists layout tables views check-layout check-op signoff test
 
 all: netlists layout tables signoff
 
 # generated views land in build/ and are compared with the committed ones by signoff's rebuilt check
 netlists: $(CELLS:%=build/cells/%.spice)
 
-build/cells/%.spice: FORCE
+build/cells/%.spice: tables FORCE
 	$(PYTHON) -m gauge netlist $* --out $@
 
-build/layout/%.tcl: FORCE
+build/layout/%.tcl: tables FORCE
 	$(PYTHON) -m gauge layout $* --out $@
 
 layout: $(CELLS:%=build/gds/%.gds)
@@ -36,9 +36,17 @@ build/gds/%.gds: build/layout/%.tcl layout/build.tcl
 		|| { tail -30 build/mag/$*.magic.log; exit 1; }
 	test -s $@
 
+# the sizing tool's proof: its predictions against ngspice; misses must stand on signoff/pending
+proof: tables
+	$(PYTHON) -m gauge proof
+
 # layer check of the built layouts: guard rings, common centroid, dummies (reads build/, builds nothing)
 check-layout:
 	$(PYTHON) -m gauge.checks.guard $(CELLS)
+
+# mirror sizings against ngspice operating points (reads build/tables, builds nothing)
+check-op:
+	$(PYTHON) -m pytest -q tests/test_operating_point.py
 
 # copy the regenerated views over the committed ones (after a change of the generators)
 views: netlists $(CELLS:%=build/layout/%.tcl)
@@ -57,6 +65,7 @@ signoff: netlists layout
 test: netlists layout tables
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
+	$(MAKE) proof
 	$(run_signoff)
 
 FORCE:

@@ -1,8 +1,11 @@
 * stage_ac: lim_stage small-signal gain, bandwidth, current and tail headroom
-* tail bias from an ideal reference into a diode-connected copy of the tail,
+* tail bias from an ideal reference (the sizing's tail current) into a diode-connected copy of the tail,
 * inputs at the S2 common mode (vdd - 0.3 V), 40 fF per output
 .param vcm_drop = 0.3
-.param iref = 3.2u
+.param iref = 3.274u
+.param cload = 40f
+.param bias_m = 2
+.param bias_l = 2
 
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
@@ -10,13 +13,13 @@ xdut vdd 0 inp inn outp outn vbn lim_stage
 
 * bias: separate supply so that idd_ua is the stage alone
 iref vdd_bias vbn {iref}
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 m=2
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l={bias_l} nf=1 m={bias_m}
 
 vcm cm 0 {vdd - vcm_drop}
 vinp inp cm dc 0 ac 0.5
 vinn inn cm dc 0 ac -0.5
-cloadp outp 0 40f
-cloadn outn 0 40f
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 
 .control
 set num_threads=1

@@ -5,10 +5,11 @@ import sys
 from pathlib import Path
 
 from gauge import kit, netlist
+from gauge.tables import TableError
 from gauge.design import stage
 
 CELLS = {
-    "lim_stage": (stage.hand_sizing, "lim_stage.spice.j2"),
+    "lim_stage": (stage.lim_stage_sizing, "lim_stage.spice.j2"),
 }
 
 
@@ -25,6 +26,9 @@ def main(argv=None) -> int:
         sub = commands.add_parser(name)
         sub.add_argument("cell")
         sub.add_argument("--out", type=Path, required=True)
+    sub = commands.add_parser("proof", help="sizings predicted against ngspice")
+    sub.add_argument("--tables", type=Path, default=Path("build/tables"))
+    sub.add_argument("--runs", type=Path, default=Path("build/proof"))
     sub = commands.add_parser("tables")
     sub.add_argument("--corners", nargs="*", help="corner names; default every corner of the limits")
     sub.add_argument("--limits", type=Path, default=Path("signoff/lim_amp.limits.toml"))
@@ -33,6 +37,9 @@ def main(argv=None) -> int:
 
     if args.command == "tables":
         return tables_command(args)
+    if args.command == "proof":
+        from gauge import proof
+        return proof.main(["--tables", str(args.tables), "--runs", str(args.runs)])
 
     try:
         sizing = sizing_of(args.cell)
@@ -41,7 +48,7 @@ def main(argv=None) -> int:
         else:
             from gauge.layout import writer
             writer.write(args.cell, sizing, f"gauge layout {args.cell}", args.out)
-    except (kit.KitError, kit.SizeError) as error:
+    except (kit.KitError, kit.SizeError, TableError) as error:
         print(f"gauge: {error}", file=sys.stderr)
         return 1
     return 0

@@ -162,3 +162,28 @@ def corners(limits_file: Path) -> list[Corner]:
     if not found:
         raise KitError(f"{limits_file} names no corner")
     return found
+
+
+def model_header(corner: Corner) -> str:
+    """The combined library's section for the corner's process, with its res and cap parameters.
+
+    Written out as includes, so that a corner's res and cap settings (high, low) replace the
+    section's nominal ones; ngspice then reads the same model files as a .lib load."""
+    library = library_path()
+    text = library.read_text()
+    section = re.search(rf"^\.lib {corner.process}\n(.*?)^\.endl {corner.process}", text, re.M | re.S)
+    if section is None:
+        raise KitError(f"no section {corner.process} in {library}")
+    lines = []
+    for line in section.group(1).splitlines():
+        if line.startswith(".include "):
+            name = line.split(None, 1)[1].strip()
+            name = name.replace("parameters_res_nom", f"parameters_res_{corner.res}")
+            name = name.replace("parameters_cap_nom", f"parameters_cap_{corner.cap}")
+            path = library.parent / name
+            if not path.is_file():
+                raise KitError(f"{corner.name}: no model file {path}")
+            lines.append(f".include {path}")
+        elif line.startswith(".param "):
+            lines.append(line)
+    return "\n".join(lines + [f".temp {corner.temp_c}", f".param vdd = {corner.vdd}"]) + "\n"

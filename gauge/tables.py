@@ -240,6 +240,17 @@ class Table:
                              f"at L = {l_um} um")
         return float(np.interp(gm_id, falling[::-1], volts[::-1]))
 
+    def vgs_for(self, device: str, quantity: str, value: float, *, l_um: float, vds_v: float,
+                vsb_v: float = 0.0) -> float:
+        """VGS at which a quantity that rises with VGS (id, id_w, gm) reaches a value."""
+        curve = self.curve(device, quantity, l_um, vds_v, vsb_v)
+        if not np.all(np.diff(curve) > 0):
+            raise TableError(f"{device}: {quantity} does not rise with VGS at L = {l_um} um")
+        if not curve[0] <= value <= curve[-1]:
+            raise TableError(f"{device}: {quantity} = {value:g} is outside {curve[0]:g}..{curve[-1]:g} "
+                             f"at L = {l_um} um")
+        return float(np.interp(value, curve, self.axes(device)[3]))
+
     def peak(self, device: str, quantity: str, *, l_um: float, vds_v: float,
              vsb_v: float = 0.0) -> tuple[float, float]:
         """(VGS, value) at the largest value of a quantity over VGS, e.g. the fT maximum."""

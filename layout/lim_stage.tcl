@@ -18,204 +18,204 @@ proc expect_outline {inst want} {
 # devices
 # dummy_lower_l: dummy pair_lower slot 0, 1 finger
 box values 0.83 2.115 0.83 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_l w 1 l 0.5 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_lower_l {0.83 2.115 1.91 3.685}
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_l w 1 l 0.75 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+expect_outline dummy_lower_l {0.83 2.115 2.16 3.685}
 # pair_a_0: pair_a pair_lower slot 1, 2 fingers
-box values 2.21 2.115 2.21 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_0 w 1 l 0.5 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_0 {2.21 2.115 4.08 3.685}
+box values 2.46 2.115 2.46 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_0 w 1 l 0.75 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_a_0 {2.46 2.115 4.83 3.685}
 # pair_b_0: pair_b pair_lower slot 2, 2 fingers
-box values 3.79 2.115 3.79 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_0 w 1 l 0.5 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_0 {3.79 2.115 5.66 3.685}
+box values 4.54 2.115 4.54 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_0 w 1 l 0.75 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_b_0 {4.54 2.115 6.91 3.685}
 # pair_b_1: pair_b pair_lower slot 3, 2 fingers
-box values 5.37 2.115 5.37 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_1 w 1 l 0.5 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_1 {5.37 2.115 7.24 3.685}
+box values 6.62 2.115 6.62 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_1 w 1 l 0.75 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_b_1 {6.62 2.115 8.99 3.685}
 # pair_a_1: pair_a pair_lower slot 4, 2 fingers
-box values 6.95 2.115 6.95 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_1 w 1 l 0.5 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_1 {6.95 2.115 8.82 3.685}
+box values 8.7 2.115 8.7 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_1 w 1 l 0.75 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_a_1 {8.7 2.115 11.07 3.685}
 # dummy_lower_r: dummy pair_lower slot 5, 1 finger
-box values 9.12 2.115 9.12 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_r w 1 l 0.5 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_lower_r {9.12 2.115 10.2 3.685}
+box values 11.37 2.115 11.37 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_r w 1 l 0.75 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+expect_outline dummy_lower_r {11.37 2.115 12.7 3.685}
 # dummy_upper_l: dummy pair_upper slot 0, 1 finger
 box values 0.83 5.825 0.83 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_l w 1 l 0.5 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_upper_l {0.83 5.825 1.91 7.395}
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_l w 1 l 0.75 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
+expect_outline dummy_upper_l {0.83 5.825 2.16 7.395}
 # pair_a_2: pair_a pair_upper slot 1, 2 fingers
-box values 2.21 5.825 2.21 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_2 w 1 l 0.5 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_2 {2.21 5.825 4.08 7.395}
+box values 2.46 5.825 2.46 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_2 w 1 l 0.75 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_a_2 {2.46 5.825 4.83 7.395}
 # pair_b_2: pair_b pair_upper slot 2, 2 fingers
-box values 3.79 5.825 3.79 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_2 w 1 l 0.5 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_2 {3.79 5.825 5.66 7.395}
+box values 4.54 5.825 4.54 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_2 w 1 l 0.75 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_b_2 {4.54 5.825 6.91 7.395}
 # pair_b_3: pair_b pair_upper slot 3, 2 fingers
-box values 5.37 5.825 5.37 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_3 w 1 l 0.5 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_3 {5.37 5.825 7.24 7.395}
+box values 6.62 5.825 6.62 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_3 w 1 l 0.75 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_b_3 {6.62 5.825 8.99 7.395}
 # pair_a_3: pair_a pair_upper slot 4, 2 fingers
-box values 6.95 5.825 6.95 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_3 w 1 l 0.5 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_3 {6.95 5.825 8.82 7.395}
+box values 8.7 5.825 8.7 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_3 w 1 l 0.75 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_a_3 {8.7 5.825 11.07 7.395}
 # dummy_upper_r: dummy pair_upper slot 5, 1 finger
-box values 9.12 5.825 9.12 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_r w 1 l 0.5 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_upper_r {9.12 5.825 10.2 7.395}
+box values 11.37 5.825 11.37 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_r w 1 l 0.75 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
+expect_outline dummy_upper_r {11.37 5.825 12.7 7.395}
 # tail: tail, 2 fingers
-box values 3.08 9.23 3.08 9.23
+box values 4.33 9.23 4.33 9.23
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt tail w 1 l 2 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline tail {3.08 9.23 7.95 10.8}
-# load_dummy_l: load_dummy load slot 0, l 25.48 um
-box values 11.63 4.355 11.63 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_l w 0.35 l 25.48 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_dummy_l {11.63 4.355 11.98 33.995}
-# load_b: load_b load slot 1, l 25.48 um
-box values 12.83 4.355 12.83 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b w 0.35 l 25.48 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_b {12.83 4.355 13.18 33.995}
-# load_a: load_a load slot 2, l 25.48 um
-box values 14.03 4.355 14.03 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a w 0.35 l 25.48 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_a {14.03 4.355 14.38 33.995}
-# load_dummy_r: load_dummy load slot 3, l 25.48 um
-box values 15.23 4.355 15.23 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_r w 0.35 l 25.48 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_dummy_r {15.23 4.355 15.58 33.995}
+expect_outline tail {4.33 9.23 9.2 10.8}
+# load_dummy_l: load_dummy load slot 0, l 16.74 um
+box values 14.13 4.355 14.13 4.355
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_l w 0.35 l 16.74 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_dummy_l {14.13 4.355 14.48 25.255}
+# load_b: load_b load slot 1, l 16.74 um
+box values 15.33 4.355 15.33 4.355
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b w 0.35 l 16.74 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_b {15.33 4.355 15.68 25.255}
+# load_a: load_a load slot 2, l 16.74 um
+box values 16.53 4.355 16.53 4.355
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a w 0.35 l 16.74 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_a {16.53 4.355 16.88 25.255}
+# load_dummy_r: load_dummy load slot 3, l 16.74 um
+box values 17.73 4.355 17.73 4.355
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_r w 0.35 l 16.74 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_dummy_r {17.73 4.355 18.08 25.255}
 
 # psubdiff
-box values 0.03 0.03 16.38 0.2; paint psubdiff  ;# VSS
+box values 0.03 0.03 18.88 0.2; paint psubdiff  ;# VSS
 box values 0.03 0.03 0.2 11.47; paint psubdiff  ;# VSS
-box values 0.03 11.3 11 11.47; paint psubdiff  ;# VSS
-box values 10.83 0.03 11 34.795; paint psubdiff  ;# VSS
-box values 10.83 34.625 16.38 34.795; paint psubdiff  ;# VSS
-box values 16.21 0.03 16.38 34.795; paint psubdiff  ;# VSS
+box values 0.03 11.3 13.5 11.47; paint psubdiff  ;# VSS
+box values 13.33 0.03 13.5 26.055; paint psubdiff  ;# VSS
+box values 13.33 25.885 18.88 26.055; paint psubdiff  ;# VSS
+box values 18.71 0.03 18.88 26.055; paint psubdiff  ;# VSS
 # locali
-box values 0.03 0.03 16.38 0.2; paint locali  ;# VSS
+box values 0.03 0.03 18.88 0.2; paint locali  ;# VSS
 box values 0.03 0.03 0.2 11.47; paint locali  ;# VSS
-box values 0.03 11.3 11 11.47; paint locali  ;# VSS
-box values 10.83 0.03 11 34.795; paint locali  ;# VSS
-box values 10.83 34.625 16.38 34.795; paint locali  ;# VSS
-box values 16.21 0.03 16.38 34.795; paint locali  ;# VSS
+box values 0.03 11.3 13.5 11.47; paint locali  ;# VSS
+box values 13.33 0.03 13.5 26.055; paint locali  ;# VSS
+box values 13.33 25.885 18.88 26.055; paint locali  ;# VSS
+box values 18.71 0.03 18.88 26.055; paint locali  ;# VSS
 # metal1
-box values 0 0 16.41 0.23; paint metal1  ;# VSS
+box values 0 0 18.91 0.23; paint metal1  ;# VSS
 box values 0 0 0.23 11.5; paint metal1  ;# VSS
-box values 0 11.27 11.03 11.5; paint metal1  ;# VSS
-box values 10.8 0 11.03 34.825; paint metal1  ;# VSS
-box values 10.8 34.595 16.41 34.825; paint metal1  ;# VSS
-box values 16.18 0 16.41 34.825; paint metal1  ;# VSS
-box values 2.195 2.895 2.515 3.215; paint metal1  ;# TAIL
-box values 3.775 2.895 4.095 3.215; paint metal1  ;# TAIL
-box values 5.355 2.895 5.675 3.215; paint metal1  ;# TAIL
-box values 6.935 2.895 7.255 3.215; paint metal1  ;# TAIL
-box values 8.515 2.895 8.835 3.215; paint metal1  ;# TAIL
-box values 2.195 6.295 2.515 6.615; paint metal1  ;# TAIL
-box values 3.775 6.295 4.095 6.615; paint metal1  ;# TAIL
-box values 5.355 6.295 5.675 6.615; paint metal1  ;# TAIL
-box values 6.935 6.295 7.255 6.615; paint metal1  ;# TAIL
-box values 8.515 6.295 8.835 6.615; paint metal1  ;# TAIL
-box values 3.03 3.265 3.26 6.245; paint metal1  ;# OUTN
-box values 2.985 3.995 3.305 4.315; paint metal1  ;# OUTN
-box values 4.61 3.265 4.84 6.245; paint metal1  ;# OUTP
-box values 4.565 5.195 4.885 5.515; paint metal1  ;# OUTP
-box values 6.19 3.265 6.42 6.245; paint metal1  ;# OUTP
-box values 6.145 5.195 6.465 5.515; paint metal1  ;# OUTP
-box values 7.77 3.265 8 6.245; paint metal1  ;# OUTN
-box values 7.725 3.995 8.045 4.315; paint metal1  ;# OUTN
-box values 2.52 2.165 3.77 2.395; paint metal1  ;# INP
-box values 3.03 0.855 3.26 2.395; paint metal1  ;# INP
-box values 2.985 1.405 3.305 1.725; paint metal1  ;# INP
-box values 4.1 2.165 5.35 2.395; paint metal1  ;# INN
-box values 4.61 0.855 4.84 2.395; paint metal1  ;# INN
-box values 4.565 0.855 4.885 1.175; paint metal1  ;# INN
-box values 5.68 2.165 6.93 2.395; paint metal1  ;# INN
-box values 6.19 0.855 6.42 2.395; paint metal1  ;# INN
-box values 6.145 0.855 6.465 1.175; paint metal1  ;# INN
-box values 7.26 2.165 8.51 2.395; paint metal1  ;# INP
-box values 7.77 0.855 8 2.395; paint metal1  ;# INP
-box values 7.725 1.405 8.045 1.725; paint metal1  ;# INP
-box values 2.52 7.115 3.77 7.345; paint metal1  ;# INP
-box values 3.03 7.115 3.26 8.655; paint metal1  ;# INP
-box values 2.985 8.335 3.305 8.655; paint metal1  ;# INP
-box values 4.1 7.115 5.35 7.345; paint metal1  ;# INN
-box values 4.61 7.115 4.84 8.655; paint metal1  ;# INN
-box values 4.565 7.785 4.885 8.105; paint metal1  ;# INN
-box values 5.68 7.115 6.93 7.345; paint metal1  ;# INN
-box values 6.19 7.115 6.42 8.655; paint metal1  ;# INN
-box values 6.145 7.785 6.465 8.105; paint metal1  ;# INN
-box values 7.26 7.115 8.51 7.345; paint metal1  ;# INP
-box values 7.77 7.115 8 8.655; paint metal1  ;# INP
-box values 7.725 8.335 8.045 8.655; paint metal1  ;# INP
-box values 0.86 2.165 1.88 3.555; paint metal1  ;# VSS
+box values 0 11.27 13.53 11.5; paint metal1  ;# VSS
+box values 13.3 0 13.53 26.085; paint metal1  ;# VSS
+box values 13.3 25.855 18.91 26.085; paint metal1  ;# VSS
+box values 18.68 0 18.91 26.085; paint metal1  ;# VSS
+box values 2.445 2.895 2.765 3.215; paint metal1  ;# TAIL
+box values 4.525 2.895 4.845 3.215; paint metal1  ;# TAIL
+box values 6.605 2.895 6.925 3.215; paint metal1  ;# TAIL
+box values 8.685 2.895 9.005 3.215; paint metal1  ;# TAIL
+box values 10.765 2.895 11.085 3.215; paint metal1  ;# TAIL
+box values 2.445 6.295 2.765 6.615; paint metal1  ;# TAIL
+box values 4.525 6.295 4.845 6.615; paint metal1  ;# TAIL
+box values 6.605 6.295 6.925 6.615; paint metal1  ;# TAIL
+box values 8.685 6.295 9.005 6.615; paint metal1  ;# TAIL
+box values 10.765 6.295 11.085 6.615; paint metal1  ;# TAIL
+box values 3.53 3.265 3.76 6.245; paint metal1  ;# OUTN
+box values 3.485 3.995 3.805 4.315; paint metal1  ;# OUTN
+box values 5.61 3.265 5.84 6.245; paint metal1  ;# OUTP
+box values 5.565 5.195 5.885 5.515; paint metal1  ;# OUTP
+box values 7.69 3.265 7.92 6.245; paint metal1  ;# OUTP
+box values 7.645 5.195 7.965 5.515; paint metal1  ;# OUTP
+box values 9.77 3.265 10 6.245; paint metal1  ;# OUTN
+box values 9.725 3.995 10.045 4.315; paint metal1  ;# OUTN
+box values 2.77 2.165 4.52 2.395; paint metal1  ;# INP
+box values 3.53 0.855 3.76 2.395; paint metal1  ;# INP
+box values 3.485 1.405 3.805 1.725; paint metal1  ;# INP
+box values 4.85 2.165 6.6 2.395; paint metal1  ;# INN
+box values 5.61 0.855 5.84 2.395; paint metal1  ;# INN
+box values 5.565 0.855 5.885 1.175; paint metal1  ;# INN
+box values 6.93 2.165 8.68 2.395; paint metal1  ;# INN
+box values 7.69 0.855 7.92 2.395; paint metal1  ;# INN
+box values 7.645 0.855 7.965 1.175; paint metal1  ;# INN
+box values 9.01 2.165 10.76 2.395; paint metal1  ;# INP
+box values 9.77 0.855 10 2.395; paint metal1  ;# INP
+box values 9.725 1.405 10.045 1.725; paint metal1  ;# INP
+box values 2.77 7.115 4.52 7.345; paint metal1  ;# INP
+box values 3.53 7.115 3.76 8.655; paint metal1  ;# INP
+box values 3.485 8.335 3.805 8.655; paint metal1  ;# INP
+box values 4.85 7.115 6.6 7.345; paint metal1  ;# INN
+box values 5.61 7.115 5.84 8.655; paint metal1  ;# INN
+box values 5.565 7.785 5.885 8.105; paint metal1  ;# INN
+box values 6.93 7.115 8.68 7.345; paint metal1  ;# INN
+box values 7.69 7.115 7.92 8.655; paint metal1  ;# INN
+box values 7.645 7.785 7.965 8.105; paint metal1  ;# INN
+box values 9.01 7.115 10.76 7.345; paint metal1  ;# INP
+box values 9.77 7.115 10 8.655; paint metal1  ;# INP
+box values 9.725 8.335 10.045 8.655; paint metal1  ;# INP
+box values 0.86 2.165 2.13 3.555; paint metal1  ;# VSS
 box values 0.23 2.555 0.86 3.555; paint metal1  ;# VSS
-box values 9.15 2.165 10.17 3.555; paint metal1  ;# VSS
-box values 10.17 2.555 10.8 3.555; paint metal1  ;# VSS
-box values 0.86 5.955 1.88 7.345; paint metal1  ;# VSS
+box values 11.4 2.165 12.67 3.555; paint metal1  ;# VSS
+box values 12.67 2.555 13.3 3.555; paint metal1  ;# VSS
+box values 0.86 5.955 2.13 7.345; paint metal1  ;# VSS
 box values 0.23 5.955 0.86 6.955; paint metal1  ;# VSS
-box values 9.15 5.955 10.17 7.345; paint metal1  ;# VSS
-box values 10.17 5.955 10.8 6.955; paint metal1  ;# VSS
-box values 3.11 10.67 3.34 11.27; paint metal1  ;# VSS
-box values 5.355 10.01 5.675 10.33; paint metal1  ;# TAIL
-box values 7.69 10.67 7.92 11.27; paint metal1  ;# VSS
-box values 2.63 9.28 7.64 9.51; paint metal1  ;# VBN
-box values 2.63 9.235 2.95 9.555; paint metal1  ;# VBN
-box values 14.045 4.595 14.365 4.915; paint metal1  ;# OUTN
-box values 12.845 4.595 13.165 4.915; paint metal1  ;# OUTP
-box values 14.045 33.435 14.365 33.755; paint metal1  ;# VDD
-box values 12.845 33.435 13.165 33.755; paint metal1  ;# VDD
-box values 11.68 0.23 11.93 6.49; paint metal1  ;# VSS
-box values 11.68 31.86 11.93 34.595; paint metal1  ;# VSS
-box values 15.28 0.23 15.53 6.49; paint metal1  ;# VSS
-box values 15.28 31.86 15.53 34.595; paint metal1  ;# VSS
+box values 11.4 5.955 12.67 7.345; paint metal1  ;# VSS
+box values 12.67 5.955 13.3 6.955; paint metal1  ;# VSS
+box values 4.36 10.67 4.59 11.27; paint metal1  ;# VSS
+box values 6.605 10.01 6.925 10.33; paint metal1  ;# TAIL
+box values 8.94 10.67 9.17 11.27; paint metal1  ;# VSS
+box values 3.88 9.28 8.89 9.51; paint metal1  ;# VBN
+box values 3.88 9.235 4.2 9.555; paint metal1  ;# VBN
+box values 16.545 4.595 16.865 4.915; paint metal1  ;# OUTN
+box values 15.345 4.595 15.665 4.915; paint metal1  ;# OUTP
+box values 16.545 24.695 16.865 25.015; paint metal1  ;# VDD
+box values 15.345 24.695 15.665 25.015; paint metal1  ;# VDD
+box values 14.18 0.23 14.43 6.49; paint metal1  ;# VSS
+box values 14.18 23.12 14.43 25.855; paint metal1  ;# VSS
+box values 17.78 0.23 18.03 6.49; paint metal1  ;# VSS
+box values 17.78 23.12 18.03 25.855; paint metal1  ;# VSS
 # metal2
-box values 2.195 2.895 2.515 3.215; paint metal2  ;# TAIL
-box values 3.775 2.895 4.095 3.215; paint metal2  ;# TAIL
-box values 5.355 2.895 5.675 3.215; paint metal2  ;# TAIL
-box values 6.935 2.895 7.255 3.215; paint metal2  ;# TAIL
-box values 8.515 2.895 8.835 3.215; paint metal2  ;# TAIL
-box values 2.195 2.905 8.835 3.205; paint metal2  ;# TAIL
-box values 2.195 6.295 2.515 6.615; paint metal2  ;# TAIL
-box values 3.775 6.295 4.095 6.615; paint metal2  ;# TAIL
-box values 5.355 6.295 5.675 6.615; paint metal2  ;# TAIL
-box values 6.935 6.295 7.255 6.615; paint metal2  ;# TAIL
-box values 8.515 6.295 8.835 6.615; paint metal2  ;# TAIL
-box values 2.195 6.305 8.835 6.605; paint metal2  ;# TAIL
-box values 2.985 3.995 3.305 4.315; paint metal2  ;# OUTN
-box values 4.565 5.195 4.885 5.515; paint metal2  ;# OUTP
-box values 6.145 5.195 6.465 5.515; paint metal2  ;# OUTP
-box values 7.725 3.995 8.045 4.315; paint metal2  ;# OUTN
-box values 2.985 1.405 3.305 1.725; paint metal2  ;# INP
-box values 4.565 0.855 4.885 1.175; paint metal2  ;# INN
-box values 6.145 0.855 6.465 1.175; paint metal2  ;# INN
-box values 7.725 1.405 8.045 1.725; paint metal2  ;# INP
-box values 0.495 1.415 8.045 1.715; paint metal2  ;# INP
-box values 0.495 0.865 8.045 1.165; paint metal2  ;# INN
-box values 2.985 8.335 3.305 8.655; paint metal2  ;# INP
-box values 4.565 7.785 4.885 8.105; paint metal2  ;# INN
-box values 6.145 7.785 6.465 8.105; paint metal2  ;# INN
-box values 7.725 8.335 8.045 8.655; paint metal2  ;# INP
-box values 0.495 8.345 8.045 8.645; paint metal2  ;# INP
-box values 0.495 7.795 8.045 8.095; paint metal2  ;# INN
+box values 2.445 2.895 2.765 3.215; paint metal2  ;# TAIL
+box values 4.525 2.895 4.845 3.215; paint metal2  ;# TAIL
+box values 6.605 2.895 6.925 3.215; paint metal2  ;# TAIL
+box values 8.685 2.895 9.005 3.215; paint metal2  ;# TAIL
+box values 10.765 2.895 11.085 3.215; paint metal2  ;# TAIL
+box values 2.445 2.905 11.085 3.205; paint metal2  ;# TAIL
+box values 2.445 6.295 2.765 6.615; paint metal2  ;# TAIL
+box values 4.525 6.295 4.845 6.615; paint metal2  ;# TAIL
+box values 6.605 6.295 6.925 6.615; paint metal2  ;# TAIL
+box values 8.685 6.295 9.005 6.615; paint metal2  ;# TAIL
+box values 10.765 6.295 11.085 6.615; paint metal2  ;# TAIL
+box values 2.445 6.305 11.085 6.605; paint metal2  ;# TAIL
+box values 3.485 3.995 3.805 4.315; paint metal2  ;# OUTN
+box values 5.565 5.195 5.885 5.515; paint metal2  ;# OUTP
+box values 7.645 5.195 7.965 5.515; paint metal2  ;# OUTP
+box values 9.725 3.995 10.045 4.315; paint metal2  ;# OUTN
+box values 3.485 1.405 3.805 1.725; paint metal2  ;# INP
+box values 5.565 0.855 5.885 1.175; paint metal2  ;# INN
+box values 7.645 0.855 7.965 1.175; paint metal2  ;# INN
+box values 9.725 1.405 10.045 1.725; paint metal2  ;# INP
+box values 0.495 1.415 10.045 1.715; paint metal2  ;# INP
+box values 0.495 0.865 10.045 1.165; paint metal2  ;# INN
+box values 3.485 8.335 3.805 8.655; paint metal2  ;# INP
+box values 5.565 7.785 5.885 8.105; paint metal2  ;# INN
+box values 7.645 7.785 7.965 8.105; paint metal2  ;# INN
+box values 9.725 8.335 10.045 8.655; paint metal2  ;# INP
+box values 0.495 8.345 10.045 8.645; paint metal2  ;# INP
+box values 0.495 7.795 10.045 8.095; paint metal2  ;# INN
 box values 1.195 1.38 1.565 1.75; paint metal2  ;# INP
 box values 1.195 8.31 1.565 8.68; paint metal2  ;# INP
 box values 0.495 0.83 0.865 1.2; paint metal2  ;# INN
 box values 0.495 7.76 0.865 8.13; paint metal2  ;# INN
-box values 5.355 10.01 5.675 10.33; paint metal2  ;# TAIL
-box values 5.355 10.02 5.675 10.32; paint metal2  ;# TAIL
-box values 5.33 9.985 5.7 10.355; paint metal2  ;# TAIL
-box values 2.63 9.235 2.95 9.555; paint metal2  ;# VBN
-box values 0 9.245 2.95 9.545; paint metal2  ;# VBN
-box values 2.985 4.005 14.355 4.305; paint metal2  ;# OUTN
-box values 14.055 4.005 14.355 4.905; paint metal2  ;# OUTN
-box values 14.045 4.595 14.365 4.915; paint metal2  ;# OUTN
-box values 2.985 5.205 13.155 5.505; paint metal2  ;# OUTP
-box values 12.855 4.605 13.155 5.505; paint metal2  ;# OUTP
-box values 12.845 4.595 13.165 4.915; paint metal2  ;# OUTP
-box values 14.045 33.435 14.365 33.755; paint metal2  ;# VDD
-box values 12.845 33.435 13.165 33.755; paint metal2  ;# VDD
-box values 12.845 33.445 14.365 33.745; paint metal2  ;# VDD
+box values 6.605 10.01 6.925 10.33; paint metal2  ;# TAIL
+box values 6.605 10.02 6.925 10.32; paint metal2  ;# TAIL
+box values 6.58 9.985 6.95 10.355; paint metal2  ;# TAIL
+box values 3.88 9.235 4.2 9.555; paint metal2  ;# VBN
+box values 0 9.245 4.2 9.545; paint metal2  ;# VBN
+box values 3.485 4.005 16.855 4.305; paint metal2  ;# OUTN
+box values 16.555 4.005 16.855 4.905; paint metal2  ;# OUTN
+box values 16.545 4.595 16.865 4.915; paint metal2  ;# OUTN
+box values 3.485 5.205 15.655 5.505; paint metal2  ;# OUTP
+box values 15.355 4.605 15.655 5.505; paint metal2  ;# OUTP
+box values 15.345 4.595 15.665 4.915; paint metal2  ;# OUTP
+box values 16.545 24.695 16.865 25.015; paint metal2  ;# VDD
+box values 15.345 24.695 15.665 25.015; paint metal2  ;# VDD
+box values 15.345 24.705 16.865 25.005; paint metal2  ;# VDD
 # metal3
 box values 1.21 1.395 1.55 8.665; paint metal3  ;# INP
 box values 1.21 1.395 1.55 1.735; paint metal3  ;# INP
@@ -223,72 +223,72 @@ box values 1.21 8.325 1.55 8.665; paint metal3  ;# INP
 box values 0.51 0.845 0.85 8.115; paint metal3  ;# INN
 box values 0.51 0.845 0.85 1.185; paint metal3  ;# INN
 box values 0.51 7.775 0.85 8.115; paint metal3  ;# INN
-box values 5.345 10 5.685 10.34; paint metal3  ;# TAIL
-box values 5.345 2.885 5.685 10.34; paint metal3  ;# TAIL
-box values 5.345 2.885 5.685 3.225; paint metal3  ;# TAIL
-box values 5.345 6.285 5.685 6.625; paint metal3  ;# TAIL
+box values 6.595 10 6.935 10.34; paint metal3  ;# TAIL
+box values 6.595 2.885 6.935 10.34; paint metal3  ;# TAIL
+box values 6.595 2.885 6.935 3.225; paint metal3  ;# TAIL
+box values 6.595 6.285 6.935 6.625; paint metal3  ;# TAIL
 # psubdiffcont
-box values 0.51 0.03 15.9 0.2; paint psubdiffcont  ;# VSS
+box values 0.51 0.03 18.4 0.2; paint psubdiffcont  ;# VSS
 box values 0.03 0.51 0.2 10.99; paint psubdiffcont  ;# VSS
-box values 0.51 11.3 10.52 11.47; paint psubdiffcont  ;# VSS
-box values 10.83 0.51 11 34.315; paint psubdiffcont  ;# VSS
-box values 11.31 34.625 15.9 34.795; paint psubdiffcont  ;# VSS
-box values 16.21 0.51 16.38 34.315; paint psubdiffcont  ;# VSS
+box values 0.51 11.3 13.02 11.47; paint psubdiffcont  ;# VSS
+box values 13.33 0.51 13.5 25.575; paint psubdiffcont  ;# VSS
+box values 13.81 25.885 18.4 26.055; paint psubdiffcont  ;# VSS
+box values 18.71 0.51 18.88 25.575; paint psubdiffcont  ;# VSS
 # viali
-box values 0.51 0.03 15.9 0.2; paint viali  ;# VSS
+box values 0.51 0.03 18.4 0.2; paint viali  ;# VSS
 box values 0.03 0.51 0.2 10.99; paint viali  ;# VSS
-box values 0.51 11.3 10.52 11.47; paint viali  ;# VSS
-box values 10.83 0.51 11 34.315; paint viali  ;# VSS
-box values 11.31 34.625 15.9 34.795; paint viali  ;# VSS
-box values 16.21 0.51 16.38 34.315; paint viali  ;# VSS
-box values 3.06 3.325 3.23 3.495; paint viali  ;# OUTN
-box values 3.06 6.015 3.23 6.185; paint viali  ;# OUTN
-box values 4.64 3.325 4.81 3.495; paint viali  ;# OUTP
-box values 4.64 6.015 4.81 6.185; paint viali  ;# OUTP
-box values 6.22 3.325 6.39 3.495; paint viali  ;# OUTP
-box values 6.22 6.015 6.39 6.185; paint viali  ;# OUTP
-box values 7.8 3.325 7.97 3.495; paint viali  ;# OUTN
-box values 7.8 6.015 7.97 6.185; paint viali  ;# OUTN
+box values 0.51 11.3 13.02 11.47; paint viali  ;# VSS
+box values 13.33 0.51 13.5 25.575; paint viali  ;# VSS
+box values 13.81 25.885 18.4 26.055; paint viali  ;# VSS
+box values 18.71 0.51 18.88 25.575; paint viali  ;# VSS
+box values 3.56 3.325 3.73 3.495; paint viali  ;# OUTN
+box values 3.56 6.015 3.73 6.185; paint viali  ;# OUTN
+box values 5.64 3.325 5.81 3.495; paint viali  ;# OUTP
+box values 5.64 6.015 5.81 6.185; paint viali  ;# OUTP
+box values 7.72 3.325 7.89 3.495; paint viali  ;# OUTP
+box values 7.72 6.015 7.89 6.185; paint viali  ;# OUTP
+box values 9.8 3.325 9.97 3.495; paint viali  ;# OUTN
+box values 9.8 6.015 9.97 6.185; paint viali  ;# OUTN
 # via1
-box values 2.225 2.925 2.485 3.185; paint via1  ;# TAIL
-box values 3.805 2.925 4.065 3.185; paint via1  ;# TAIL
-box values 5.385 2.925 5.645 3.185; paint via1  ;# TAIL
-box values 6.965 2.925 7.225 3.185; paint via1  ;# TAIL
-box values 8.545 2.925 8.805 3.185; paint via1  ;# TAIL
-box values 2.225 6.325 2.485 6.585; paint via1  ;# TAIL
-box values 3.805 6.325 4.065 6.585; paint via1  ;# TAIL
-box values 5.385 6.325 5.645 6.585; paint via1  ;# TAIL
-box values 6.965 6.325 7.225 6.585; paint via1  ;# TAIL
-box values 8.545 6.325 8.805 6.585; paint via1  ;# TAIL
-box values 3.015 4.025 3.275 4.285; paint via1  ;# OUTN
-box values 4.595 5.225 4.855 5.485; paint via1  ;# OUTP
-box values 6.175 5.225 6.435 5.485; paint via1  ;# OUTP
-box values 7.755 4.025 8.015 4.285; paint via1  ;# OUTN
-box values 3.015 1.435 3.275 1.695; paint via1  ;# INP
-box values 4.595 0.885 4.855 1.145; paint via1  ;# INN
-box values 6.175 0.885 6.435 1.145; paint via1  ;# INN
-box values 7.755 1.435 8.015 1.695; paint via1  ;# INP
-box values 3.015 8.365 3.275 8.625; paint via1  ;# INP
-box values 4.595 7.815 4.855 8.075; paint via1  ;# INN
-box values 6.175 7.815 6.435 8.075; paint via1  ;# INN
-box values 7.755 8.365 8.015 8.625; paint via1  ;# INP
-box values 5.385 10.04 5.645 10.3; paint via1  ;# TAIL
-box values 2.66 9.265 2.92 9.525; paint via1  ;# VBN
-box values 14.075 4.625 14.335 4.885; paint via1  ;# OUTN
-box values 12.875 4.625 13.135 4.885; paint via1  ;# OUTP
-box values 14.075 33.465 14.335 33.725; paint via1  ;# VDD
-box values 12.875 33.465 13.135 33.725; paint via1  ;# VDD
+box values 2.475 2.925 2.735 3.185; paint via1  ;# TAIL
+box values 4.555 2.925 4.815 3.185; paint via1  ;# TAIL
+box values 6.635 2.925 6.895 3.185; paint via1  ;# TAIL
+box values 8.715 2.925 8.975 3.185; paint via1  ;# TAIL
+box values 10.795 2.925 11.055 3.185; paint via1  ;# TAIL
+box values 2.475 6.325 2.735 6.585; paint via1  ;# TAIL
+box values 4.555 6.325 4.815 6.585; paint via1  ;# TAIL
+box values 6.635 6.325 6.895 6.585; paint via1  ;# TAIL
+box values 8.715 6.325 8.975 6.585; paint via1  ;# TAIL
+box values 10.795 6.325 11.055 6.585; paint via1  ;# TAIL
+box values 3.515 4.025 3.775 4.285; paint via1  ;# OUTN
+box values 5.595 5.225 5.855 5.485; paint via1  ;# OUTP
+box values 7.675 5.225 7.935 5.485; paint via1  ;# OUTP
+box values 9.755 4.025 10.015 4.285; paint via1  ;# OUTN
+box values 3.515 1.435 3.775 1.695; paint via1  ;# INP
+box values 5.595 0.885 5.855 1.145; paint via1  ;# INN
+box values 7.675 0.885 7.935 1.145; paint via1  ;# INN
+box values 9.755 1.435 10.015 1.695; paint via1  ;# INP
+box values 3.515 8.365 3.775 8.625; paint via1  ;# INP
+box values 5.595 7.815 5.855 8.075; paint via1  ;# INN
+box values 7.675 7.815 7.935 8.075; paint via1  ;# INN
+box values 9.755 8.365 10.015 8.625; paint via1  ;# INP
+box values 6.635 10.04 6.895 10.3; paint via1  ;# TAIL
+box values 3.91 9.265 4.17 9.525; paint via1  ;# VBN
+box values 16.575 4.625 16.835 4.885; paint via1  ;# OUTN
+box values 15.375 4.625 15.635 4.885; paint via1  ;# OUTP
+box values 16.575 24.725 16.835 24.985; paint via1  ;# VDD
+box values 15.375 24.725 15.635 24.985; paint via1  ;# VDD
 # via2
 box values 1.24 1.425 1.52 1.705; paint via2  ;# INP
 box values 1.24 8.355 1.52 8.635; paint via2  ;# INP
 box values 0.54 0.875 0.82 1.155; paint via2  ;# INN
 box values 0.54 7.805 0.82 8.085; paint via2  ;# INN
-box values 5.375 10.03 5.655 10.31; paint via2  ;# TAIL
-box values 5.375 2.915 5.655 3.195; paint via2  ;# TAIL
-box values 5.375 6.315 5.655 6.595; paint via2  ;# TAIL
+box values 6.625 10.03 6.905 10.31; paint via2  ;# TAIL
+box values 6.625 2.915 6.905 3.195; paint via2  ;# TAIL
+box values 6.625 6.315 6.905 6.595; paint via2  ;# TAIL
 
 # labels, ports in the subcircuit's order
-box values 13.605 33.595 13.605 33.595; label VDD c metal2
+box values 16.105 24.855 16.105 24.855; label VDD c metal2
 port make 1
 box values 0.115 0.115 0.115 0.115; label VSS c metal1
 port make 2
@@ -296,12 +296,12 @@ box values 1.38 4.755 1.38 4.755; label INP c metal3
 port make 3
 box values 0.68 4.755 0.68 4.755; label INN c metal3
 port make 4
-box values 11.33 5.355 11.33 5.355; label OUTP c metal2
+box values 13.83 5.355 13.83 5.355; label OUTP c metal2
 port make 5
-box values 11.33 4.155 11.33 4.155; label OUTN c metal2
+box values 13.83 4.155 13.83 4.155; label OUTN c metal2
 port make 6
 box values 0.53 9.395 0.53 9.395; label VBN c metal2
 port make 7
-box values 5.91 3.055 5.91 3.055; label TAIL c metal2
+box values 7.285 3.055 7.285 3.055; label TAIL c metal2
 select clear
 box values 0 0 0 0

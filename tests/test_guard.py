@@ -108,13 +108,13 @@ def build(tmp_path, layout) -> Path:
 
 def check(tmp_path, layout):
     mag = build(tmp_path, layout)
-    findings = guard.check_cell("lim_stage", mag, stage.hand_sizing().matched_groups(),
+    findings = guard.check_cell("lim_stage", mag, stage.lim_stage_sizing().matched_groups(),
                                 tmp_path / "work")
     return {(f.group, f.prop): f for f in findings}
 
 
 def drawn():
-    return writer.build("lim_stage", stage.hand_sizing())
+    return writer.build("lim_stage", stage.lim_stage_sizing())
 
 
 def test_clean_stage_passes(tmp_path):
@@ -177,20 +177,20 @@ def test_one_dummy_removed_fails(tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(LayoutError, match="no layout file"):
         guard.check_cell("lim_stage", tmp_path / "lim_stage.mag",
-                         stage.hand_sizing().matched_groups(), tmp_path)
+                         stage.lim_stage_sizing().matched_groups(), tmp_path)
 
 
 def test_garbled_mag_fails(tmp_path):
     mag = tmp_path / "lim_stage.mag"
     mag.write_text("magic\ntech sky130A\n<< metal1 >>\nrect 0 0 ten 10\n<< end >>\n")
     with pytest.raises(LayoutError):
-        guard.check_cell("lim_stage", mag, stage.hand_sizing().matched_groups(), tmp_path / "work")
+        guard.check_cell("lim_stage", mag, stage.lim_stage_sizing().matched_groups(), tmp_path / "work")
 
 
 def test_missing_cell_in_gds_fails(tmp_path):
     gds = build(tmp_path, drawn()).parents[1] / "gds" / "lim_stage.gds"
     with pytest.raises(LayoutError, match="no cell"):
-        guard.check_cell("nocell", gds, stage.hand_sizing().matched_groups(), tmp_path / "work")
+        guard.check_cell("nocell", gds, stage.lim_stage_sizing().matched_groups(), tmp_path / "work")
 
 
 def test_pair_name_not_found_fails(tmp_path):

@@ -20,7 +20,7 @@ BOX = r"box values (\S+) (\S+) (\S+) (\S+)"
 
 
 def script() -> str:
-    return writer.render("lim_stage", stage.hand_sizing(), COMMAND)
+    return writer.render("lim_stage", stage.lim_stage_sizing(), COMMAND)
 
 
 def subckt_ports() -> list[str]:
@@ -78,15 +78,15 @@ def test_every_port_has_one_label_on_metal_in_port_order():
 
 
 def test_pair_units_share_one_centroid_in_a_symmetric_order():
-    layout = writer.build("lim_stage", stage.hand_sizing())
+    layout = writer.build("lim_stage", stage.lim_stage_sizing())
     sides = {role: layout.role(role) for role in ("pair_a", "pair_b")}
     centroid = {}
     for role, units in sides.items():
         fingers = sum(u.fingers for u in units)
         centroid[role] = (sum(u.x * u.fingers for u in units) / fingers,
                           sum(u.y * u.fingers for u in units) / fingers)
-    assert sum(u.fingers for u in sides["pair_a"]) == stage.hand_sizing().pair_fingers
-    assert sum(u.fingers for u in sides["pair_b"]) == stage.hand_sizing().pair_fingers
+    assert sum(u.fingers for u in sides["pair_a"]) == stage.lim_stage_sizing().pair_fingers
+    assert sum(u.fingers for u in sides["pair_b"]) == stage.lim_stage_sizing().pair_fingers
     assert centroid["pair_a"][0] == pytest.approx(centroid["pair_b"][0], abs=0.5)
     assert centroid["pair_a"][1] == pytest.approx(centroid["pair_b"][1], abs=0.5)
     pair_rows = [ds for row, ds in rows(layout).items() if row.startswith("pair")]
@@ -100,7 +100,7 @@ def test_pair_units_share_one_centroid_in_a_symmetric_order():
 
 
 def test_a_dummy_ends_each_row():
-    layout = writer.build("lim_stage", stage.hand_sizing())
+    layout = writer.build("lim_stage", stage.lim_stage_sizing())
     unit = layout.role("pair_a")[0].cell
     for row, ds in rows(layout).items():
         ends = {ds[0].role, ds[-1].role}
@@ -117,7 +117,7 @@ def test_a_dummy_ends_each_row():
 
 
 def test_matched_groups_and_the_tail_are_placed():
-    sizing = stage.hand_sizing()
+    sizing = stage.lim_stage_sizing()
     layout = writer.build("lim_stage", sizing)
     assert sum(d.fingers for d in layout.role("tail")) == sizing.tail_fingers
     assert len(layout.role("load_a")) == len(layout.role("load_b")) == 1
@@ -130,7 +130,7 @@ def test_matched_groups_and_the_tail_are_placed():
 
 def test_size_outside_the_kit_raises_before_writing(tmp_path):
     out = tmp_path / "layout" / "lim_stage.tcl"
-    sizing = dataclasses.replace(stage.hand_sizing(), pair_l_um=0.2)
+    sizing = dataclasses.replace(stage.lim_stage_sizing(), pair_l_um=0.2)
     with pytest.raises(kit.SizeError):
         writer.write("lim_stage", sizing, COMMAND, out)
     assert not out.exists() and not out.parent.exists()
@@ -145,7 +145,7 @@ def test_size_outside_the_kit_raises_before_writing(tmp_path):
 ])
 def test_garbled_sizing_fails(tmp_path, change):
     out = tmp_path / "lim_stage.tcl"
-    sizing = dataclasses.replace(stage.hand_sizing(), **change)
+    sizing = dataclasses.replace(stage.lim_stage_sizing(), **change)
     with pytest.raises(kit.SizeError):
         writer.write("lim_stage", sizing, COMMAND, out)
     assert not out.exists()
@@ -168,7 +168,7 @@ def test_magic_build_without_script_fails(tmp_path):
 
 
 def test_magic_builds_the_gds(tmp_path):
-    tcl = writer.write("lim_stage", stage.hand_sizing(), COMMAND, tmp_path / "lim_stage.tcl")
+    tcl = writer.write("lim_stage", stage.lim_stage_sizing(), COMMAND, tmp_path / "lim_stage.tcl")
     run = magic_build(tmp_path, tcl)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log[-2000:]
