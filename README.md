@@ -9,8 +9,10 @@ wake-up receiver baseband (`wurx`).
 
 The first cell built is `lim_stage`, one differential gain stage of the
 limiting chain (S2..S4): an nfet_01v8_lvt pair drawn common-centroid with
-dummies inside a p-tap guard ring, res_xhigh_po loads and an nfet tail. Its
-sizing, figures and open items are in *lim_stage* (docs).
+dummies inside a p-tap guard ring, res_xhigh_po loads and an nfet tail, sized by
+the tool from its device tables. Its figures are in *lim_stage* (docs), the
+sizing method and the tool's proof in *Stage sizing*, and the tables in *Device
+tables*.
 
 ## Use
 
@@ -20,10 +22,12 @@ sizing, figures and open items are in *lim_stage* (docs).
 | `make test` | the same build, the tests (`pytest`), the layer check of every layout, then sign-off of every configuration |
 | `make tables` | gm/ID, intrinsic-gain and fT tables of the three devices at the five corners, into `build/tables/` |
 | `make check-layout` | the layer check of guard rings, common centroid and dummies on the built layouts |
+| `make proof` | the tool's proof: nine stage sizings, predicted against ngspice |
 | `make views` | copies the regenerated `cells/` and `layout/` views over the committed ones |
 | `python -m gauge netlist CELL --out FILE` | one cell's netlist |
 | `python -m gauge layout CELL --out FILE` | one cell's Magic Tcl |
 | `python -m gauge tables [--corners ...]` | the device tables of some corners |
+| `python -m gauge proof` | the proof's table of predicted and simulated figures |
 
 Both `make` and `make test` do their own set-up on a fresh machine, given the
 tools below. CI (`.ci/run`) makes a venv under `build/`, runs `make test`, and

@@ -15,22 +15,27 @@ mode, about vdd - 0.3 V.
 
 ## Sizing
 
-The sizing is the hand budget in `gauge/design/stage.py`, where each number
-carries its equation. The table-based sizing will replace it.
+The tool sizes the stage from the device tables (`gauge/design/stage.py`, the
+target `LIM_STAGE`; the method is in *Stage sizing* (docs)). The pole is sized at
+ss_hot, the corner of least gm/ID and most resistance and capacitance, the gain
+of 4.2 V/V (12.5 dB, the first-cut budget) is held at all five corners, and the
+tail's headroom is checked at fs and ss_hot.
 
-| item | value | from |
+| item | first-cut budget | tool (tables) |
 |---|---|---|
-| tail current | 3.2 uA | budget about 3 uA; row at most 4 uA |
-| load R_L | 187.5 kOhm | V_drop / I_D = 0.3 V / 1.6 uA |
-| load device | res_xhigh_po 0.35 um x 25.48 um | l = R_L weff / Rs + 0.0592 um, weff = 0.271 um, Rs = 2 kOhm/sq |
-| pair | 8 fingers of 1 um a side, L 0.5 um | gm >= A / R_L = 22.4 uS for A = 4.2; ID/W = 0.2 uA/um, gm/ID about 20 |
-| tail device | 2 fingers of 1 um, L 2 um | output resistance; VDsat 144 mV at tt, 171 mV at ss_hot |
-| pole | 17.0 MHz | 1 / (2 pi R_L (40 fF + 10 fF)), 10 fF for the next input, junctions and wires |
-| headroom bound | 220 mV | tail VDsat 170 mV plus 50 mV (design review R3) |
+| pair | 8 fingers of 1 um a side, L 0.5 um, gm/ID about 20 | 8 fingers of 1 um a side, L 0.75 um, gm/ID 20 at ss_hot |
+| tail current | 3.2 uA | 3.274 uA (the bench's reference) |
+| load | res_xhigh_po 0.35 x 25.48 um, 187.5 kOhm | res_xhigh_po 0.35 x 16.74 um, 123.3 kOhm at 2 kOhm/sq |
+| tail device | 2 fingers of 1 um, L 2 um | 2 fingers of 1 um, L 2 um, gm/ID 10 |
+| tail VDsat | 170 mV (op at ss_hot) | 176 mV (table at ss_hot) |
+| headroom bound | 220 mV | 226 mV (row stage_headroom) |
+| load capacitance sized for | 40 fF + 10 fF | 50 fF: the bench's 40 fF and 10 fF for the layout |
 
-Every MOS instance is one 1 um finger with a multiplier: the kit's models
-refuse 4 to 7 fingers of 1 um in one instance (Pclm below zero, see *Design
-review: where each finding is handled*).
+L is 0.75 um, longer than the gain asks (0.35 um reaches gm/gds of 3 x 4.2),
+because it lowers ID/W so that 8 fingers a side, the layout's two ABBA rows,
+carry about 3 uA. Every MOS instance is one 1 um finger with a multiplier: the
+kit's models refuse 4 to 7 fingers of 1 um in one instance (Pclm below zero, see
+*Design review: where each finding is handled*).
 
 ## Layout
 
@@ -46,36 +51,41 @@ capacitance low: the stage's bandwidth at ss_hot is set by it.
 
 | figure | value | run |
 |---|---|---|
-| area | 581.25 um2 | `signoff run signoff/lim_amp.toml` in `.ci/run`, commit 022b2da |
-| wiring capacitance | 20.53 fF | same run |
+| area | 501.85 um2 | `signoff run signoff/lim_amp.toml` on a clean copy of commit 6e93a13 |
+| wiring capacitance | 23.18 fF | same run |
 
 ## Predicted against simulated
 
 The rows are the project's own (`signoff/lim_amp.toml`): stage_gain at least
 12 dB, stage_bw at least 15 MHz, stage_current at most 4 uA and stage_headroom
-at least 220 mV, at every corner. The bench (`benches/stage_ac.sp`) biases the
-tail from an ideal 3.2 uA into a diode-connected copy of the tail, holds the
+at least 226 mV, at every corner. The bench (`benches/stage_ac.sp`) biases the
+tail from an ideal 3.274 uA into a diode-connected copy of the tail, holds the
 inputs at vdd - 0.3 V and loads each output with 40 fF.
 
-The schematic figures come from `signoff sim signoff/lim_amp.toml stage_ac
---schematic --corner CORNER` at commit c4dd15e, and the extracted ones from
-`signoff run signoff/lim_amp.toml` in `.ci/run` on a clean clone at commit
-022b2da (the cell's netlist is the same in both).
+The predictions come from `gauge.predict.stage_figures` on the sizing at commit
+6e93a13, the schematic figures from `signoff sim signoff/lim_amp.toml stage_ac
+--schematic --corner CORNER` at that commit, and the extracted ones from
+`signoff run signoff/lim_amp.toml` on a clean copy of that commit.
 
-| corner | gain, dB (hand / sch / ext) | bw, MHz (hand / sch / ext) | current, uA (hand / sch / ext) | tail node, mV (sch / ext) |
+| corner | gain, dB (pred / sch / ext) | bw, MHz (pred / sch / ext) | current, uA (pred / sch / ext) | tail node, mV (pred / sch / ext) |
 |---|---|---|---|---|
-| tt | 15.6 / 15.98 / 15.98 | 17.0 / 21.10 / 18.66 | 3.2 / 3.09 / 3.09 | 364.0 / 364.0 |
-| ss_hot | | / 18.34 / 16.15 | / 3.08 / 3.08 | 322.0 / 322.0 |
-| ff_cold | | / 24.88 / 22.09 | / 3.09 / 3.09 | 397.0 / 397.0 |
-| sf | | / 21.23 / 18.86 | / 3.12 / 3.12 | 399.2 / 399.2 |
-| fs | | / 20.98 / 18.47 | / 3.06 / 3.06 | 328.8 / 328.8 |
+| tt | 12.40 / 12.44 / 12.44 | 34.04 / 31.95 / 28.11 | 3.166 / 3.165 / 3.165 | 367.4 / 365.6 / 365.6 |
+| ss_hot | 12.46 / 12.45 / 12.45 | 29.64 / 27.73 / 24.30 | 3.152 / 3.139 / 3.139 | 326.5 / 324.0 / 324.0 |
+| ff_cold | 12.22 / 12.34 / 12.34 | 40.03 / 37.74 / 33.33 | 3.163 / 3.199 / 3.199 | 399.0 / 398.1 / 398.1 |
+| sf | 12.51 / 12.52 / 12.52 | 34.09 / 32.11 / 28.38 | 3.193 / 3.193 / 3.193 | 397.7 / 397.1 / 397.1 |
+| fs | 12.32 / 12.36 / 12.36 | 34.00 / 31.81 / 27.86 | 3.137 / 3.136 / 3.136 | 336.0 / 334.1 / 334.1 |
 
-The hand gain is gm R_L with gm/ID = 20 at 1.6 uA (32 uS, 6.0 V/V); the hand
-budget gives no per-corner figures. Gain, current and tail node do not change
-with extraction, since they are set at 150 kHz and at DC. The bandwidth loses
-11 to 12 % to the layout's junctions and wiring, and its lowest value, 16.15 MHz
-at ss_hot, is 7.7 % above the row. The tail node stays at least 102 mV above
-the headroom bound at fs and ss_hot, the corners that design review R3 names.
+Gain, current and tail node do not change with extraction, since they are set
+at 150 kHz and at DC. The prediction reads the bandwidth 6 to 7 % above the
+schematic, a difference not yet traced to its capacitance; the layout's
+junctions and wires take another 12 to 13 %. The lowest bandwidth, 24.30 MHz at ss_hot, is 62 % above the row, and the
+lowest gain, 12.34 dB at ff_cold, is 0.34 dB above it. The tail node stays at
+least 98 mV above the headroom bound at fs and ss_hot, the corners that design
+review R3 names.
+
+The first-cut budget's sizing (`first_cut_budget()`, kept for comparison) gave
+15.9 to 16.0 dB and 16.2 MHz at ss_hot after extraction (commit 022b2da): it
+spent its margin on gain, the tool's sizing spends it on bandwidth.
 
 The stage's measurements in the bench were compared once with a linear stand-in
 of known figures (`tests/test_stage_bench.py`): gain 2 gm R_L = 6 (15.56 dB),
@@ -106,7 +116,7 @@ catching it (`signoff run signoff/lim_amp.toml --only faults` at commit ecaa3f2)
 
 What the other checks see of a damaged ring, from `signoff run
 signoff/lim_amp.toml --only drc,lvs,pex` on a copy of the project with the
-damage applied (the layout as at commit 4fee4e8, unchanged since), and from
+damage applied (the first-cut sizing's layout, as at commit 4fee4e8), and from
 `make check-layout` at commit ecaa3f2 on the same copies:
 
 | damage | LVS | DRC | layer check |

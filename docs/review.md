@@ -9,7 +9,7 @@ the second review are in *Design review* (doc).
 |---|---|---|---|
 | R1 | the offset loop as budgeted cannot be built; it needs an integrating loop, f_hp <= 300 Hz | ac bench's f_hp_khz and the row loop_hp | not built yet: comes with the offset loop (lim_amp) |
 | R2 | a residual input offset moves the edge by asin(Vr / 3 mV); size the loop from phase_mismatch | row phase_mismatch, 20 samples; the study's per-sample prediction | not built yet: comes with the phase bench and the study |
-| R3 | an input pair at vdd/2 has no tail headroom at fs and ss_hot | stage level: row stage_headroom (tail node at least 220 mV, the tail's 170 mV VDsat plus 50 mV) at all five corners on the extracted lim_stage, in `signoff run signoff/lim_amp.toml`; S1 comes with lim_amp | built for S2..S4; S1 not built yet |
+| R3 | an input pair at vdd/2 has no tail headroom at fs and ss_hot | the sizing's headroom equation at fs and ss_hot (`gauge/design/stage.py`; `tests/test_sizing.py` steps 2 mV either side of its limit); row stage_headroom (tail node at least 226 mV, the tail's 176 mV VDsat plus 50 mV) at all five corners on the extracted lim_stage, in `signoff run signoff/lim_amp.toml`; S1 comes with lim_amp | built for S2..S4; S1 not built yet |
 | R4 | nfet_03v3_nvt is modelled only for L 0.5..0.908 um | `gauge/kit.py` holds the range, read against the kit's model bins; `tests/test_kit.py` shows L = 0.91 um raising before ngspice runs; the native device's table grid is L 0.5..0.9 um, and `make tables` simulates every grid point at all five corners in CI | built |
 | R5 | short_offset_cap cannot fail gain on a symmetric netlist | the ac bench's 3 mV DC input offset; fault short_offset_cap | not built yet: comes with the offset loop and the ac bench |
 | R6 | open_tail cannot fail a current row that has only a maximum | row current_min; fault open_tail on the built layout | not built yet: comes with the lim_amp layout |
