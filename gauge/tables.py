@@ -12,9 +12,10 @@ import numpy as np
 from gauge import kit, netlist, spice
 
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth", "vdsat")
-# ngspice gives cgs and cgd negative in a dc sweep, a pfet's id, vth and vdsat negative:
-# the tables hold magnitudes
-MAGNITUDES = ("id", "cgs", "cgd", "vth", "vdsat")
+# ngspice gives cgs and cgd negative: every table holds their magnitudes; a pfet's id, vth and
+# vdsat are held as magnitudes too, while the native device keeps its negative vth
+MAGNITUDES = ("cgs", "cgd")
+PFET_MAGNITUDES = ("id", "vth", "vdsat")
 DERIVED = ("gm_id", "gm_gds", "ft_hz", "id_w")
 
 VDS_STEP_V = 0.05
@@ -105,7 +106,8 @@ def collect(result: spice.Result, corner: kit.Corner, sweeps=SWEEPS) -> dict[str
                 grid[:, il, ib] = rows[:, 1:].T.reshape(len(QUANTITIES), len(VDS_V), len(s.vgs_v))
         for index, quantity in enumerate(QUANTITIES):
             values = grid[index]
-            data[f"{s.key}/{quantity}"] = np.abs(values) if quantity in MAGNITUDES else values
+            magnitude = quantity in MAGNITUDES or (s.kind == "pfet" and quantity in PFET_MAGNITUDES)
+            data[f"{s.key}/{quantity}"] = np.abs(values) if magnitude else values
         data[f"{s.key}/l_um"] = np.array(s.l_um)
         data[f"{s.key}/vgs_v"] = np.array(s.vgs_v)
         for band, name in (("lo", "sid_1khz"), ("hi", "sid_10mhz")):

@@ -61,6 +61,12 @@ def test_table_against_direct_op(tmp_path, built_tt, device, l_um, volts, bias):
         assert table == pytest.approx(abs(op[quantity]), rel=0.01), quantity
 
 
+def test_native_vth_keeps_its_sign(built_tt):
+    # the native device's threshold is negative; only the pfet's table holds magnitudes
+    vth = built_tt.lookup("nfet_03v3_nvt", "vth", l_um=0.6, vgs_v=0.2, vds_v=0.6, vsb_v=0.0)
+    assert -0.1 < vth < 0
+
+
 def test_ft_by_hand(built_tt):
     point = dict(l_um=0.5, vgs_v=0.6, vds_v=0.6, vsb_v=0.0)
     gm = built_tt.lookup("nfet_01v8_lvt", "gm", **point)
