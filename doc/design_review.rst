@@ -76,7 +76,9 @@ CI time budget
 
 The whole of ``.ci/run`` must end within 60 minutes on two cores. The shares
 below are the budget that each part is built to; each is replaced by its
-measured time when the part runs in CI.
+measured time when the part runs in CI. With lim_stage, the tables, the proof
+and two faults built, ``.ci/run`` on a clean clone of commit 5c50a4b took 3 min 15 s
+of wall time and 4 min 47 s of CPU time on an 8-CPU machine.
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,7 @@ prints the open items.
 
 | tool | for |
 |---|---|
-| Python 3.11 with jinja2 and numpy (pytest for the tests) | the tool itself |
+| Python 3.11 with jinja2 and numpy (pytest for the tests, matplotlib for `python -m gauge.plots`, extra `plot`) | the tool itself |
 | ngspice | benches and device tables |
 | Magic, with the sky130A kit under `$PDK_ROOT` | layout from the generated Tcl |
 | netgen | LVS, through `signoff` |
