@@ -1,6 +1,11 @@
 # schema-gauge flows: netlists, layout, tests and sign-off
-VENV_PYTHON = build/venv/bin/python
-PYTHON ?= $(if $(wildcard $(VENV_PYTHON)),$(VENV_PYTHON),python3)
+# the project's own venv, made by the first make that needs it; the stamp's name follows
+# pyproject.toml's contents, so a changed dependency list makes a new one and a copy of the
+# tree with its build (signoff's faults) finds its venv in place whatever the file times
+BASE_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+VENV_STAMP = $(VENV)/.installed-$(shell cksum < pyproject.toml | cut -d' ' -f1)
 # this tree's gauge ahead of any installed copy (signoff runs faults in a copy of the project)
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 PDK_ROOT ?= /opt/pdk
@@ -8,17 +13,31 @@ export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = lim_stage
 
-.PHONY: all netlists layout tables views check-layout check-op signoff test
+.PHONY: all venv netlists layout tables views check-layout check-op signoff test
+
+# a recipe that fails leaves no target behind
+.DELETE_ON_ERROR:
 
 all: netlists layout tables signoff
+
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP):
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
 
 # generated views land in build/ and are compared with the committed ones by signoff's rebuilt check
 netlists: $(CELLS:%=build/cells/%.spice)
 
 build/cells/%.spice: tables FORCE
+	rm -f $@
 	$(PYTHON) -m gauge netlist $* --out $@
 
+# a layout script that cannot be written takes the views built from the old one with it
 build/layout/%.tcl: tables FORCE
+	rm -f $@ build/gds/$*.gds build/mag/$*.mag
 	$(PYTHON) -m gauge layout $* --out $@
 
 layout: $(CELLS:%=build/gds/%.gds)
@@ -27,25 +46,28 @@ layout: $(CELLS:%=build/gds/%.gds)
 CORNERS = tt ss_hot ff_cold sf fs
 tables: $(CORNERS:%=build/tables/%.npz)
 
-$(CORNERS:%=build/tables/%.npz) &: gauge/tables.py gauge/spice.py gauge/templates/sweep.spice.j2 gauge/kit.py
+$(CORNERS:%=build/tables/%.npz) &: gauge/tables.py gauge/spice.py gauge/templates/sweep.spice.j2 gauge/kit.py | $(VENV_STAMP)
 	$(PYTHON) -m gauge tables --out build/tables
 
+# a failed build must leave no view that a later check could judge: the old ones go first,
+# and layout/build.tcl removes what it wrote when it fails
 build/gds/%.gds: build/layout/%.tcl layout/build.tcl
+	rm -f $@ build/mag/$*.mag
 	mkdir -p build/mag build/gds
 	CELL=$* TCL=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/mag/$*.magic.log 2>&1 \
-		|| { tail -30 build/mag/$*.magic.log; exit 1; }
-	test -s $@
+		|| { tail -30 build/mag/$*.magic.log; rm -f $@ build/mag/$*.mag; exit 1; }
+	test -s $@ && test -s build/mag/$*.mag
 
 # the sizing tool's proof: its predictions against ngspice; misses must stand on signoff/pending
-proof: tables
+proof: tables | $(VENV_STAMP)
 	$(PYTHON) -m gauge proof
 
 # layer check of the built layouts: guard rings, common centroid, dummies (reads build/, builds nothing)
-check-layout:
+check-layout: | $(VENV_STAMP)
 	$(PYTHON) -m gauge.checks.guard $(CELLS)
 
 # mirror sizings against ngspice operating points (reads build/tables, builds nothing)
-check-op:
+check-op: | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests/test_operating_point.py
 
 # copy the regenerated views over the committed ones (after a change of the generators)
@@ -59,10 +81,10 @@ define run_signoff
 	signoff run signoff/wurx.toml
 endef
 
-signoff: netlists layout
+signoff: netlists layout | $(VENV_STAMP)
 	$(run_signoff)
 
-test: netlists layout tables
+test: netlists layout tables | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
 	$(MAKE) proof

@@ -2,7 +2,7 @@
 * tail bias from an ideal reference (the sizing's tail current) into a diode-connected copy of the tail,
 * inputs at the S2 common mode (vdd - 0.3 V), 40 fF per output
 .param vcm_drop = 0.3
-.param iref = 3.274u
+.param iref = 2.862u
 .param cload = 40f
 .param bias_m = 2
 .param bias_l = 2

@@ -1,14 +1,77 @@
 Design review
 =============
 
-The first review of the plan and its ten findings (R1 to R10) are kept in
-*Design review of the plan* (shared), and *Design review: where each finding is
-handled* (docs) names the test or run for each. This page keeps the cases of
-the second review of the plan. They were found by reading the plan and were
-checked here by arithmetic only: none of the parts they concern (the offset
-loop, the phase bench, the start-up bench, the lim_amp chain) was built when
-they were entered, so none could be simulated. Each now has a row in
-``signoff/lim_amp.toml`` and stands on the pending list until its bench runs.
+The plan was reviewed twice before design work. The first review found ten
+faults (R1 to R10), kept in *Design review of the plan* (shared); the second
+found four cases, entered here when none of the parts they concern was built,
+so they were checked by arithmetic only. A third review tried what had landed.
+This page names, for every finding, the test or run that shows it handled, or
+the part it comes with while that part is not built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 46 20
+
+   * - R
+     - finding, in short
+     - handled by
+     - state
+   * - R1
+     - the offset loop as budgeted cannot be built; it needs an integrating loop, f_hp <= 300 Hz
+     - ac bench's f_hp_khz and the row loop_hp
+     - not built yet: comes with the offset loop (lim_amp)
+   * - R2
+     - a residual input offset moves the edge by asin(Vr / 3 mV); size the loop from phase_mismatch
+     - row phase_mismatch, 20 samples; the study's per-sample prediction
+     - not built yet: comes with the phase bench and the study
+   * - R3
+     - an input pair at vdd/2 has no tail headroom at fs and ss_hot
+     - the sizing's headroom equation at fs and ss_hot (``gauge/design/stage.py``; ``tests/test_sizing.py`` steps 2 mV either side of its limit); row stage_headroom (tail node at least 226 mV, the tail's 176 mV VDsat plus 50 mV) at all five corners on the extracted lim_stage, in ``signoff run signoff/lim_amp.toml``; S1 comes with lim_amp
+     - built for S2..S4; S1 not built yet
+   * - R4
+     - nfet_03v3_nvt is modelled only for L 0.5..0.908 um
+     - ``gauge/kit.py`` holds the range, read against the kit's model bins; ``tests/test_kit.py`` shows L = 0.91 um raising before ngspice runs; the native device's table grid is L 0.5..0.9 um, and ``make tables`` simulates every grid point at all five corners in CI
+     - built
+   * - R5
+     - short_offset_cap cannot fail gain on a symmetric netlist
+     - the ac bench's 3 mV DC input offset; fault short_offset_cap
+     - not built yet: comes with the offset loop and the ac bench
+   * - R6
+     - open_tail cannot fail a current row that has only a maximum
+     - row current_min; fault open_tail on the built layout
+     - not built yet: comes with the lim_amp layout
+   * - R7
+     - the phase bench as first written costs 9.4 CPU-hours a run
+     - cosine onset, 2..5 ns steps with cubic interpolation, compared once with a 0.185 ns reference
+     - not built yet: comes with the phase bench
+   * - R8
+     - each amplitude is measured before the loop settles
+     - each amplitude from the loop's large-signal steady state; row phase_settled
+     - not built yet: comes with the phase bench
+   * - R9
+     - noise densities on the full table grid cost 68 min a corner
+     - noise on the sub-grid VSB = 0, VDS = vdd/2 in the same deck, which keeps ngspice's default SPARSE solver (``tests/test_tables.py`` holds the deck to it); the benchmark in *Device tables* gives the sub-grid's time
+     - built
+   * - R10
+     - ngspice leaves a beta-multiplier's zero state by itself, so startup cannot see a missing start-up device
+     - start-up bench from a forced zero state and a ramp; fault no_startup; row startup_off
+     - not built yet: comes with the bias
+
+A second fact about the kit came up while the stage was sized: instances of
+nfet_01v8_lvt and pfet_01v8_lvt with 1 um fingers and a total W of 4 to 7 um
+stop ngspice in the kit's BSIM4 parameter check (Pclm below zero in the
+3..5 um and 5..7 um bins, seen at tt, ss and ff). Every MOS instance is
+therefore written as one finger with a multiplier, and ``gauge/kit.py`` refuses
+the failing multi-finger sizes (``tests/test_kit.py``).
+
+Second review
+-------------
+
+Each case now has a row in ``signoff/lim_amp.toml`` and stands on the pending
+list until its bench runs.
 
 .. list-table::
    :header-rows: 1
@@ -70,6 +133,60 @@ they were entered, so none could be simulated. Each now has a row in
        rest (below).
      - the phase bench's time, measured when it is built; not built yet, on
        the pending list under row phase
+
+Review of what had landed
+-------------------------
+
+What had landed by commit 4dbcfc7 was tried as a new user would, and a seeded
+draw of faults was run on lim_stage's layout. Each finding was repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - finding
+     - repair
+     - test or run that covers it
+   * - On a fresh clone ``make test`` fell back to a Python without pytest; only
+       ``.ci/run`` made the venv.
+     - The venv and the editable install are a prerequisite of every target
+       that runs Python; ``.ci/run`` only checks the tools and calls
+       ``make test``.
+     - ``make test`` and then ``make`` on a fresh clone with an empty HOME and
+       no venv
+   * - The proof sized 7 of 9 targets: p2 and p8 were refused at a fixed
+       0.3 V input drop.
+     - The drop is chosen from the gain for a stage that drives a copy of
+       itself, the tail's gm/ID (to 26) and L (1, 2, 4 um) from the headroom
+       equation; a refusal says what would fit.
+     - ``make proof``: p2 sized; p8 and p4 refused (pending list, with what
+       fits and, for p4, a bench run of a chained copy in *Stage sizing*)
+   * - Sizings missed their targets: gains 3 to 5 % under, poles up to four
+       times over (current spent for nothing).
+     - Size, predict, correct: the predictor's figures are landed 1 % (gain)
+       and 3 % (pole) above the targets; L between the table's lengths where
+       whole fingers carry too much; current held to 1.25 times the least.
+     - ``make proof`` table (every sized target met);
+       ``tests/test_sizing.py`` (targets either side of each bound, the least
+       current by hand, the layout's quantum named)
+   * - Documents in two folders and review tables in two files.
+     - One folder, ``doc/``, and this page.
+     - this page
+   * - A failed Magic build left the previous views, which later checks
+       passed.
+     - ``.DELETE_ON_ERROR``; the Makefile and ``layout/build.tcl`` remove the
+       old views first and what they wrote on failure.
+     - ``tests/test_build.py``
+   * - The layer check compared load dummies with one A member only, not A
+       with B, and read no resistor width; Magic's short and several-length
+       warnings stopped it without naming what went unjudged; an open ring
+       made its dummies look missing and failed the centroid.
+     - Every member and dummy of a group compared in W and L; the resistor
+       width read from its contacts; what a warning touches printed as ERROR,
+       the rest judged; untied dummies reported as such, the centroid from A
+       and B alone.
+     - ``tests/test_guard.py`` (Magic builds of each mutation, and synthetic
+       rows in both orders)
 
 CI time budget
 --------------

@@ -1,4 +1,4 @@
-"""gm/ID charts of the device tables, one 2x2 PNG a device, for docs/tables.md."""
+"""gm/ID charts of the device tables, one 2x2 PNG a device, for the Device tables document."""
 
 import argparse
 import sys

@@ -31,7 +31,7 @@ def stage_figures(sizing: stage.StageSizing, table, corner: kit.Corner, *, iref_
     vdd - out_drop, load_ff on each output."""
     device = sizing.tail_device
     w = sizing.finger_w_um
-    vcm = corner.vdd - sizing.out_drop_v
+    vcm = corner.vdd - sizing.in_drop_v(corner.name)
     load_ohm = stage.xhigh_po_ohm(sizing.load_l_um, sizing.load_w_um, corner.res, corner.temp_c)
 
     # bias diode: VGS at its own current, VDS = VGS

@@ -149,6 +149,7 @@ class Table:
         self.data = data
         self.corner = str(data["corner"])
         self.finger_w_um = float(data["finger_w_um"])
+        self.derived: dict[tuple[str, str], np.ndarray] = {}
 
     @classmethod
     def load(cls, path: Path) -> "Table":
@@ -197,11 +198,16 @@ class Table:
                 self.data[f"{device}/vgs_v"])
 
     def grid(self, device: str, quantity: str) -> np.ndarray:
-        """A quantity on the whole grid; derived ones from the stored ones."""
-        get = lambda name: self.data[f"{device}/{name}"]  # noqa: E731
+        """A quantity on the whole grid; derived ones from the stored ones, worked out once."""
         self.axes(device)
         if quantity in QUANTITIES:
-            return get(quantity)
+            return self.data[f"{device}/{quantity}"]
+        if (device, quantity) not in self.derived:
+            self.derived[device, quantity] = self.derive(device, quantity)
+        return self.derived[device, quantity]
+
+    def derive(self, device: str, quantity: str) -> np.ndarray:
+        get = lambda name: self.data[f"{device}/{name}"]  # noqa: E731
         with np.errstate(divide="ignore", invalid="ignore"):
             if quantity == "gm_id":
                 return np.where(get("id") > 0, get("gm") / get("id"), 0.0)
@@ -269,7 +275,7 @@ def interpolate_axis(values: np.ndarray, axis: np.ndarray, value: float, name: s
         raise TableError(f"{device}: {name} = {value} is outside the table's {lo}..{hi}")
     if len(axis) == 1:
         return values[0]
-    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    index = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
     weight = (value - axis[index]) / (axis[index + 1] - axis[index])
     weight = min(max(weight, 0.0), 1.0)
     return values[index] * (1 - weight) + values[index + 1] * weight

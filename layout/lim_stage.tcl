@@ -18,204 +18,204 @@ proc expect_outline {inst want} {
 # devices
 # dummy_lower_l: dummy pair_lower slot 0, 1 finger
 box values 0.83 2.115 0.83 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_l w 1 l 0.75 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_lower_l {0.83 2.115 2.16 3.685}
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_l w 1 l 1 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+expect_outline dummy_lower_l {0.83 2.115 2.41 3.685}
 # pair_a_0: pair_a pair_lower slot 1, 2 fingers
-box values 2.46 2.115 2.46 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_0 w 1 l 0.75 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_0 {2.46 2.115 4.83 3.685}
+box values 2.71 2.115 2.71 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_0 w 1 l 1 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_a_0 {2.71 2.115 5.58 3.685}
 # pair_b_0: pair_b pair_lower slot 2, 2 fingers
-box values 4.54 2.115 4.54 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_0 w 1 l 0.75 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_0 {4.54 2.115 6.91 3.685}
+box values 5.29 2.115 5.29 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_0 w 1 l 1 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_b_0 {5.29 2.115 8.16 3.685}
 # pair_b_1: pair_b pair_lower slot 3, 2 fingers
-box values 6.62 2.115 6.62 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_1 w 1 l 0.75 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_1 {6.62 2.115 8.99 3.685}
+box values 7.87 2.115 7.87 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_1 w 1 l 1 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_b_1 {7.87 2.115 10.74 3.685}
 # pair_a_1: pair_a pair_lower slot 4, 2 fingers
-box values 8.7 2.115 8.7 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_1 w 1 l 0.75 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_1 {8.7 2.115 11.07 3.685}
+box values 10.45 2.115 10.45 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_1 w 1 l 1 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_a_1 {10.45 2.115 13.32 3.685}
 # dummy_lower_r: dummy pair_lower slot 5, 1 finger
-box values 11.37 2.115 11.37 2.115
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_r w 1 l 0.75 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_lower_r {11.37 2.115 12.7 3.685}
+box values 13.62 2.115 13.62 2.115
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_r w 1 l 1 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+expect_outline dummy_lower_r {13.62 2.115 15.2 3.685}
 # dummy_upper_l: dummy pair_upper slot 0, 1 finger
 box values 0.83 5.825 0.83 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_l w 1 l 0.75 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_upper_l {0.83 5.825 2.16 7.395}
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_l w 1 l 1 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
+expect_outline dummy_upper_l {0.83 5.825 2.41 7.395}
 # pair_a_2: pair_a pair_upper slot 1, 2 fingers
-box values 2.46 5.825 2.46 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_2 w 1 l 0.75 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_2 {2.46 5.825 4.83 7.395}
+box values 2.71 5.825 2.71 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_2 w 1 l 1 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_a_2 {2.71 5.825 5.58 7.395}
 # pair_b_2: pair_b pair_upper slot 2, 2 fingers
-box values 4.54 5.825 4.54 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_2 w 1 l 0.75 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_2 {4.54 5.825 6.91 7.395}
+box values 5.29 5.825 5.29 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_2 w 1 l 1 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_b_2 {5.29 5.825 8.16 7.395}
 # pair_b_3: pair_b pair_upper slot 3, 2 fingers
-box values 6.62 5.825 6.62 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_3 w 1 l 0.75 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_3 {6.62 5.825 8.99 7.395}
+box values 7.87 5.825 7.87 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_3 w 1 l 1 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_b_3 {7.87 5.825 10.74 7.395}
 # pair_a_3: pair_a pair_upper slot 4, 2 fingers
-box values 8.7 5.825 8.7 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_3 w 1 l 0.75 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_3 {8.7 5.825 11.07 7.395}
+box values 10.45 5.825 10.45 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_3 w 1 l 1 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
+expect_outline pair_a_3 {10.45 5.825 13.32 7.395}
 # dummy_upper_r: dummy pair_upper slot 5, 1 finger
-box values 11.37 5.825 11.37 5.825
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_r w 1 l 0.75 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_upper_r {11.37 5.825 12.7 7.395}
+box values 13.62 5.825 13.62 5.825
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_r w 1 l 1 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
+expect_outline dummy_upper_r {13.62 5.825 15.2 7.395}
 # tail: tail, 2 fingers
-box values 4.33 9.23 4.33 9.23
+box values 5.58 9.23 5.58 9.23
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt tail w 1 l 2 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline tail {4.33 9.23 9.2 10.8}
-# load_dummy_l: load_dummy load slot 0, l 16.74 um
-box values 14.13 4.355 14.13 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_l w 0.35 l 16.74 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_dummy_l {14.13 4.355 14.48 25.255}
-# load_b: load_b load slot 1, l 16.74 um
-box values 15.33 4.355 15.33 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b w 0.35 l 16.74 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_b {15.33 4.355 15.68 25.255}
-# load_a: load_a load slot 2, l 16.74 um
-box values 16.53 4.355 16.53 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a w 0.35 l 16.74 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_a {16.53 4.355 16.88 25.255}
-# load_dummy_r: load_dummy load slot 3, l 16.74 um
-box values 17.73 4.355 17.73 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_r w 0.35 l 16.74 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_dummy_r {17.73 4.355 18.08 25.255}
+expect_outline tail {5.58 9.23 10.45 10.8}
+# load_dummy_l: load_dummy load slot 0, l 20.24 um
+box values 16.63 4.355 16.63 4.355
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_l w 0.35 l 20.24 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_dummy_l {16.63 4.355 16.98 28.755}
+# load_b: load_b load slot 1, l 20.24 um
+box values 17.83 4.355 17.83 4.355
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b w 0.35 l 20.24 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_b {17.83 4.355 18.18 28.755}
+# load_a: load_a load slot 2, l 20.24 um
+box values 19.03 4.355 19.03 4.355
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a w 0.35 l 20.24 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_a {19.03 4.355 19.38 28.755}
+# load_dummy_r: load_dummy load slot 3, l 20.24 um
+box values 20.23 4.355 20.23 4.355
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_r w 0.35 l 20.24 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_dummy_r {20.23 4.355 20.58 28.755}
 
 # psubdiff
-box values 0.03 0.03 18.88 0.2; paint psubdiff  ;# VSS
+box values 0.03 0.03 21.38 0.2; paint psubdiff  ;# VSS
 box values 0.03 0.03 0.2 11.47; paint psubdiff  ;# VSS
-box values 0.03 11.3 13.5 11.47; paint psubdiff  ;# VSS
-box values 13.33 0.03 13.5 26.055; paint psubdiff  ;# VSS
-box values 13.33 25.885 18.88 26.055; paint psubdiff  ;# VSS
-box values 18.71 0.03 18.88 26.055; paint psubdiff  ;# VSS
+box values 0.03 11.3 16 11.47; paint psubdiff  ;# VSS
+box values 15.83 0.03 16 29.555; paint psubdiff  ;# VSS
+box values 15.83 29.385 21.38 29.555; paint psubdiff  ;# VSS
+box values 21.21 0.03 21.38 29.555; paint psubdiff  ;# VSS
 # locali
-box values 0.03 0.03 18.88 0.2; paint locali  ;# VSS
+box values 0.03 0.03 21.38 0.2; paint locali  ;# VSS
 box values 0.03 0.03 0.2 11.47; paint locali  ;# VSS
-box values 0.03 11.3 13.5 11.47; paint locali  ;# VSS
-box values 13.33 0.03 13.5 26.055; paint locali  ;# VSS
-box values 13.33 25.885 18.88 26.055; paint locali  ;# VSS
-box values 18.71 0.03 18.88 26.055; paint locali  ;# VSS
+box values 0.03 11.3 16 11.47; paint locali  ;# VSS
+box values 15.83 0.03 16 29.555; paint locali  ;# VSS
+box values 15.83 29.385 21.38 29.555; paint locali  ;# VSS
+box values 21.21 0.03 21.38 29.555; paint locali  ;# VSS
 # metal1
-box values 0 0 18.91 0.23; paint metal1  ;# VSS
+box values 0 0 21.41 0.23; paint metal1  ;# VSS
 box values 0 0 0.23 11.5; paint metal1  ;# VSS
-box values 0 11.27 13.53 11.5; paint metal1  ;# VSS
-box values 13.3 0 13.53 26.085; paint metal1  ;# VSS
-box values 13.3 25.855 18.91 26.085; paint metal1  ;# VSS
-box values 18.68 0 18.91 26.085; paint metal1  ;# VSS
-box values 2.445 2.895 2.765 3.215; paint metal1  ;# TAIL
-box values 4.525 2.895 4.845 3.215; paint metal1  ;# TAIL
-box values 6.605 2.895 6.925 3.215; paint metal1  ;# TAIL
-box values 8.685 2.895 9.005 3.215; paint metal1  ;# TAIL
-box values 10.765 2.895 11.085 3.215; paint metal1  ;# TAIL
-box values 2.445 6.295 2.765 6.615; paint metal1  ;# TAIL
-box values 4.525 6.295 4.845 6.615; paint metal1  ;# TAIL
-box values 6.605 6.295 6.925 6.615; paint metal1  ;# TAIL
-box values 8.685 6.295 9.005 6.615; paint metal1  ;# TAIL
-box values 10.765 6.295 11.085 6.615; paint metal1  ;# TAIL
-box values 3.53 3.265 3.76 6.245; paint metal1  ;# OUTN
-box values 3.485 3.995 3.805 4.315; paint metal1  ;# OUTN
-box values 5.61 3.265 5.84 6.245; paint metal1  ;# OUTP
-box values 5.565 5.195 5.885 5.515; paint metal1  ;# OUTP
-box values 7.69 3.265 7.92 6.245; paint metal1  ;# OUTP
-box values 7.645 5.195 7.965 5.515; paint metal1  ;# OUTP
-box values 9.77 3.265 10 6.245; paint metal1  ;# OUTN
-box values 9.725 3.995 10.045 4.315; paint metal1  ;# OUTN
-box values 2.77 2.165 4.52 2.395; paint metal1  ;# INP
-box values 3.53 0.855 3.76 2.395; paint metal1  ;# INP
-box values 3.485 1.405 3.805 1.725; paint metal1  ;# INP
-box values 4.85 2.165 6.6 2.395; paint metal1  ;# INN
-box values 5.61 0.855 5.84 2.395; paint metal1  ;# INN
-box values 5.565 0.855 5.885 1.175; paint metal1  ;# INN
-box values 6.93 2.165 8.68 2.395; paint metal1  ;# INN
-box values 7.69 0.855 7.92 2.395; paint metal1  ;# INN
-box values 7.645 0.855 7.965 1.175; paint metal1  ;# INN
-box values 9.01 2.165 10.76 2.395; paint metal1  ;# INP
-box values 9.77 0.855 10 2.395; paint metal1  ;# INP
-box values 9.725 1.405 10.045 1.725; paint metal1  ;# INP
-box values 2.77 7.115 4.52 7.345; paint metal1  ;# INP
-box values 3.53 7.115 3.76 8.655; paint metal1  ;# INP
-box values 3.485 8.335 3.805 8.655; paint metal1  ;# INP
-box values 4.85 7.115 6.6 7.345; paint metal1  ;# INN
-box values 5.61 7.115 5.84 8.655; paint metal1  ;# INN
-box values 5.565 7.785 5.885 8.105; paint metal1  ;# INN
-box values 6.93 7.115 8.68 7.345; paint metal1  ;# INN
-box values 7.69 7.115 7.92 8.655; paint metal1  ;# INN
-box values 7.645 7.785 7.965 8.105; paint metal1  ;# INN
-box values 9.01 7.115 10.76 7.345; paint metal1  ;# INP
-box values 9.77 7.115 10 8.655; paint metal1  ;# INP
-box values 9.725 8.335 10.045 8.655; paint metal1  ;# INP
-box values 0.86 2.165 2.13 3.555; paint metal1  ;# VSS
+box values 0 11.27 16.03 11.5; paint metal1  ;# VSS
+box values 15.8 0 16.03 29.585; paint metal1  ;# VSS
+box values 15.8 29.355 21.41 29.585; paint metal1  ;# VSS
+box values 21.18 0 21.41 29.585; paint metal1  ;# VSS
+box values 2.695 2.895 3.015 3.215; paint metal1  ;# TAIL
+box values 5.275 2.895 5.595 3.215; paint metal1  ;# TAIL
+box values 7.855 2.895 8.175 3.215; paint metal1  ;# TAIL
+box values 10.435 2.895 10.755 3.215; paint metal1  ;# TAIL
+box values 13.015 2.895 13.335 3.215; paint metal1  ;# TAIL
+box values 2.695 6.295 3.015 6.615; paint metal1  ;# TAIL
+box values 5.275 6.295 5.595 6.615; paint metal1  ;# TAIL
+box values 7.855 6.295 8.175 6.615; paint metal1  ;# TAIL
+box values 10.435 6.295 10.755 6.615; paint metal1  ;# TAIL
+box values 13.015 6.295 13.335 6.615; paint metal1  ;# TAIL
+box values 4.03 3.265 4.26 6.245; paint metal1  ;# OUTN
+box values 3.985 3.995 4.305 4.315; paint metal1  ;# OUTN
+box values 6.61 3.265 6.84 6.245; paint metal1  ;# OUTP
+box values 6.565 5.195 6.885 5.515; paint metal1  ;# OUTP
+box values 9.19 3.265 9.42 6.245; paint metal1  ;# OUTP
+box values 9.145 5.195 9.465 5.515; paint metal1  ;# OUTP
+box values 11.77 3.265 12 6.245; paint metal1  ;# OUTN
+box values 11.725 3.995 12.045 4.315; paint metal1  ;# OUTN
+box values 3.02 2.165 5.27 2.395; paint metal1  ;# INP
+box values 4.03 0.855 4.26 2.395; paint metal1  ;# INP
+box values 3.985 1.405 4.305 1.725; paint metal1  ;# INP
+box values 5.6 2.165 7.85 2.395; paint metal1  ;# INN
+box values 6.61 0.855 6.84 2.395; paint metal1  ;# INN
+box values 6.565 0.855 6.885 1.175; paint metal1  ;# INN
+box values 8.18 2.165 10.43 2.395; paint metal1  ;# INN
+box values 9.19 0.855 9.42 2.395; paint metal1  ;# INN
+box values 9.145 0.855 9.465 1.175; paint metal1  ;# INN
+box values 10.76 2.165 13.01 2.395; paint metal1  ;# INP
+box values 11.77 0.855 12 2.395; paint metal1  ;# INP
+box values 11.725 1.405 12.045 1.725; paint metal1  ;# INP
+box values 3.02 7.115 5.27 7.345; paint metal1  ;# INP
+box values 4.03 7.115 4.26 8.655; paint metal1  ;# INP
+box values 3.985 8.335 4.305 8.655; paint metal1  ;# INP
+box values 5.6 7.115 7.85 7.345; paint metal1  ;# INN
+box values 6.61 7.115 6.84 8.655; paint metal1  ;# INN
+box values 6.565 7.785 6.885 8.105; paint metal1  ;# INN
+box values 8.18 7.115 10.43 7.345; paint metal1  ;# INN
+box values 9.19 7.115 9.42 8.655; paint metal1  ;# INN
+box values 9.145 7.785 9.465 8.105; paint metal1  ;# INN
+box values 10.76 7.115 13.01 7.345; paint metal1  ;# INP
+box values 11.77 7.115 12 8.655; paint metal1  ;# INP
+box values 11.725 8.335 12.045 8.655; paint metal1  ;# INP
+box values 0.86 2.165 2.38 3.555; paint metal1  ;# VSS
 box values 0.23 2.555 0.86 3.555; paint metal1  ;# VSS
-box values 11.4 2.165 12.67 3.555; paint metal1  ;# VSS
-box values 12.67 2.555 13.3 3.555; paint metal1  ;# VSS
-box values 0.86 5.955 2.13 7.345; paint metal1  ;# VSS
+box values 13.65 2.165 15.17 3.555; paint metal1  ;# VSS
+box values 15.17 2.555 15.8 3.555; paint metal1  ;# VSS
+box values 0.86 5.955 2.38 7.345; paint metal1  ;# VSS
 box values 0.23 5.955 0.86 6.955; paint metal1  ;# VSS
-box values 11.4 5.955 12.67 7.345; paint metal1  ;# VSS
-box values 12.67 5.955 13.3 6.955; paint metal1  ;# VSS
-box values 4.36 10.67 4.59 11.27; paint metal1  ;# VSS
-box values 6.605 10.01 6.925 10.33; paint metal1  ;# TAIL
-box values 8.94 10.67 9.17 11.27; paint metal1  ;# VSS
-box values 3.88 9.28 8.89 9.51; paint metal1  ;# VBN
-box values 3.88 9.235 4.2 9.555; paint metal1  ;# VBN
-box values 16.545 4.595 16.865 4.915; paint metal1  ;# OUTN
-box values 15.345 4.595 15.665 4.915; paint metal1  ;# OUTP
-box values 16.545 24.695 16.865 25.015; paint metal1  ;# VDD
-box values 15.345 24.695 15.665 25.015; paint metal1  ;# VDD
-box values 14.18 0.23 14.43 6.49; paint metal1  ;# VSS
-box values 14.18 23.12 14.43 25.855; paint metal1  ;# VSS
-box values 17.78 0.23 18.03 6.49; paint metal1  ;# VSS
-box values 17.78 23.12 18.03 25.855; paint metal1  ;# VSS
+box values 13.65 5.955 15.17 7.345; paint metal1  ;# VSS
+box values 15.17 5.955 15.8 6.955; paint metal1  ;# VSS
+box values 5.61 10.67 5.84 11.27; paint metal1  ;# VSS
+box values 7.855 10.01 8.175 10.33; paint metal1  ;# TAIL
+box values 10.19 10.67 10.42 11.27; paint metal1  ;# VSS
+box values 5.13 9.28 10.14 9.51; paint metal1  ;# VBN
+box values 5.13 9.235 5.45 9.555; paint metal1  ;# VBN
+box values 19.045 4.595 19.365 4.915; paint metal1  ;# OUTN
+box values 17.845 4.595 18.165 4.915; paint metal1  ;# OUTP
+box values 19.045 28.195 19.365 28.515; paint metal1  ;# VDD
+box values 17.845 28.195 18.165 28.515; paint metal1  ;# VDD
+box values 16.68 0.23 16.93 6.49; paint metal1  ;# VSS
+box values 16.68 26.62 16.93 29.355; paint metal1  ;# VSS
+box values 20.28 0.23 20.53 6.49; paint metal1  ;# VSS
+box values 20.28 26.62 20.53 29.355; paint metal1  ;# VSS
 # metal2
-box values 2.445 2.895 2.765 3.215; paint metal2  ;# TAIL
-box values 4.525 2.895 4.845 3.215; paint metal2  ;# TAIL
-box values 6.605 2.895 6.925 3.215; paint metal2  ;# TAIL
-box values 8.685 2.895 9.005 3.215; paint metal2  ;# TAIL
-box values 10.765 2.895 11.085 3.215; paint metal2  ;# TAIL
-box values 2.445 2.905 11.085 3.205; paint metal2  ;# TAIL
-box values 2.445 6.295 2.765 6.615; paint metal2  ;# TAIL
-box values 4.525 6.295 4.845 6.615; paint metal2  ;# TAIL
-box values 6.605 6.295 6.925 6.615; paint metal2  ;# TAIL
-box values 8.685 6.295 9.005 6.615; paint metal2  ;# TAIL
-box values 10.765 6.295 11.085 6.615; paint metal2  ;# TAIL
-box values 2.445 6.305 11.085 6.605; paint metal2  ;# TAIL
-box values 3.485 3.995 3.805 4.315; paint metal2  ;# OUTN
-box values 5.565 5.195 5.885 5.515; paint metal2  ;# OUTP
-box values 7.645 5.195 7.965 5.515; paint metal2  ;# OUTP
-box values 9.725 3.995 10.045 4.315; paint metal2  ;# OUTN
-box values 3.485 1.405 3.805 1.725; paint metal2  ;# INP
-box values 5.565 0.855 5.885 1.175; paint metal2  ;# INN
-box values 7.645 0.855 7.965 1.175; paint metal2  ;# INN
-box values 9.725 1.405 10.045 1.725; paint metal2  ;# INP
-box values 0.495 1.415 10.045 1.715; paint metal2  ;# INP
-box values 0.495 0.865 10.045 1.165; paint metal2  ;# INN
-box values 3.485 8.335 3.805 8.655; paint metal2  ;# INP
-box values 5.565 7.785 5.885 8.105; paint metal2  ;# INN
-box values 7.645 7.785 7.965 8.105; paint metal2  ;# INN
-box values 9.725 8.335 10.045 8.655; paint metal2  ;# INP
-box values 0.495 8.345 10.045 8.645; paint metal2  ;# INP
-box values 0.495 7.795 10.045 8.095; paint metal2  ;# INN
+box values 2.695 2.895 3.015 3.215; paint metal2  ;# TAIL
+box values 5.275 2.895 5.595 3.215; paint metal2  ;# TAIL
+box values 7.855 2.895 8.175 3.215; paint metal2  ;# TAIL
+box values 10.435 2.895 10.755 3.215; paint metal2  ;# TAIL
+box values 13.015 2.895 13.335 3.215; paint metal2  ;# TAIL
+box values 2.695 2.905 13.335 3.205; paint metal2  ;# TAIL
+box values 2.695 6.295 3.015 6.615; paint metal2  ;# TAIL
+box values 5.275 6.295 5.595 6.615; paint metal2  ;# TAIL
+box values 7.855 6.295 8.175 6.615; paint metal2  ;# TAIL
+box values 10.435 6.295 10.755 6.615; paint metal2  ;# TAIL
+box values 13.015 6.295 13.335 6.615; paint metal2  ;# TAIL
+box values 2.695 6.305 13.335 6.605; paint metal2  ;# TAIL
+box values 3.985 3.995 4.305 4.315; paint metal2  ;# OUTN
+box values 6.565 5.195 6.885 5.515; paint metal2  ;# OUTP
+box values 9.145 5.195 9.465 5.515; paint metal2  ;# OUTP
+box values 11.725 3.995 12.045 4.315; paint metal2  ;# OUTN
+box values 3.985 1.405 4.305 1.725; paint metal2  ;# INP
+box values 6.565 0.855 6.885 1.175; paint metal2  ;# INN
+box values 9.145 0.855 9.465 1.175; paint metal2  ;# INN
+box values 11.725 1.405 12.045 1.725; paint metal2  ;# INP
+box values 0.495 1.415 12.045 1.715; paint metal2  ;# INP
+box values 0.495 0.865 12.045 1.165; paint metal2  ;# INN
+box values 3.985 8.335 4.305 8.655; paint metal2  ;# INP
+box values 6.565 7.785 6.885 8.105; paint metal2  ;# INN
+box values 9.145 7.785 9.465 8.105; paint metal2  ;# INN
+box values 11.725 8.335 12.045 8.655; paint metal2  ;# INP
+box values 0.495 8.345 12.045 8.645; paint metal2  ;# INP
+box values 0.495 7.795 12.045 8.095; paint metal2  ;# INN
 box values 1.195 1.38 1.565 1.75; paint metal2  ;# INP
 box values 1.195 8.31 1.565 8.68; paint metal2  ;# INP
 box values 0.495 0.83 0.865 1.2; paint metal2  ;# INN
 box values 0.495 7.76 0.865 8.13; paint metal2  ;# INN
-box values 6.605 10.01 6.925 10.33; paint metal2  ;# TAIL
-box values 6.605 10.02 6.925 10.32; paint metal2  ;# TAIL
-box values 6.58 9.985 6.95 10.355; paint metal2  ;# TAIL
-box values 3.88 9.235 4.2 9.555; paint metal2  ;# VBN
-box values 0 9.245 4.2 9.545; paint metal2  ;# VBN
-box values 3.485 4.005 16.855 4.305; paint metal2  ;# OUTN
-box values 16.555 4.005 16.855 4.905; paint metal2  ;# OUTN
-box values 16.545 4.595 16.865 4.915; paint metal2  ;# OUTN
-box values 3.485 5.205 15.655 5.505; paint metal2  ;# OUTP
-box values 15.355 4.605 15.655 5.505; paint metal2  ;# OUTP
-box values 15.345 4.595 15.665 4.915; paint metal2  ;# OUTP
-box values 16.545 24.695 16.865 25.015; paint metal2  ;# VDD
-box values 15.345 24.695 15.665 25.015; paint metal2  ;# VDD
-box values 15.345 24.705 16.865 25.005; paint metal2  ;# VDD
+box values 7.855 10.01 8.175 10.33; paint metal2  ;# TAIL
+box values 7.855 10.02 8.175 10.32; paint metal2  ;# TAIL
+box values 7.83 9.985 8.2 10.355; paint metal2  ;# TAIL
+box values 5.13 9.235 5.45 9.555; paint metal2  ;# VBN
+box values 0 9.245 5.45 9.545; paint metal2  ;# VBN
+box values 3.985 4.005 19.355 4.305; paint metal2  ;# OUTN
+box values 19.055 4.005 19.355 4.905; paint metal2  ;# OUTN
+box values 19.045 4.595 19.365 4.915; paint metal2  ;# OUTN
+box values 3.985 5.205 18.155 5.505; paint metal2  ;# OUTP
+box values 17.855 4.605 18.155 5.505; paint metal2  ;# OUTP
+box values 17.845 4.595 18.165 4.915; paint metal2  ;# OUTP
+box values 19.045 28.195 19.365 28.515; paint metal2  ;# VDD
+box values 17.845 28.195 18.165 28.515; paint metal2  ;# VDD
+box values 17.845 28.205 19.365 28.505; paint metal2  ;# VDD
 # metal3
 box values 1.21 1.395 1.55 8.665; paint metal3  ;# INP
 box values 1.21 1.395 1.55 1.735; paint metal3  ;# INP
@@ -223,72 +223,72 @@ box values 1.21 8.325 1.55 8.665; paint metal3  ;# INP
 box values 0.51 0.845 0.85 8.115; paint metal3  ;# INN
 box values 0.51 0.845 0.85 1.185; paint metal3  ;# INN
 box values 0.51 7.775 0.85 8.115; paint metal3  ;# INN
-box values 6.595 10 6.935 10.34; paint metal3  ;# TAIL
-box values 6.595 2.885 6.935 10.34; paint metal3  ;# TAIL
-box values 6.595 2.885 6.935 3.225; paint metal3  ;# TAIL
-box values 6.595 6.285 6.935 6.625; paint metal3  ;# TAIL
+box values 7.845 10 8.185 10.34; paint metal3  ;# TAIL
+box values 7.845 2.885 8.185 10.34; paint metal3  ;# TAIL
+box values 7.845 2.885 8.185 3.225; paint metal3  ;# TAIL
+box values 7.845 6.285 8.185 6.625; paint metal3  ;# TAIL
 # psubdiffcont
-box values 0.51 0.03 18.4 0.2; paint psubdiffcont  ;# VSS
+box values 0.51 0.03 20.9 0.2; paint psubdiffcont  ;# VSS
 box values 0.03 0.51 0.2 10.99; paint psubdiffcont  ;# VSS
-box values 0.51 11.3 13.02 11.47; paint psubdiffcont  ;# VSS
-box values 13.33 0.51 13.5 25.575; paint psubdiffcont  ;# VSS
-box values 13.81 25.885 18.4 26.055; paint psubdiffcont  ;# VSS
-box values 18.71 0.51 18.88 25.575; paint psubdiffcont  ;# VSS
+box values 0.51 11.3 15.52 11.47; paint psubdiffcont  ;# VSS
+box values 15.83 0.51 16 29.075; paint psubdiffcont  ;# VSS
+box values 16.31 29.385 20.9 29.555; paint psubdiffcont  ;# VSS
+box values 21.21 0.51 21.38 29.075; paint psubdiffcont  ;# VSS
 # viali
-box values 0.51 0.03 18.4 0.2; paint viali  ;# VSS
+box values 0.51 0.03 20.9 0.2; paint viali  ;# VSS
 box values 0.03 0.51 0.2 10.99; paint viali  ;# VSS
-box values 0.51 11.3 13.02 11.47; paint viali  ;# VSS
-box values 13.33 0.51 13.5 25.575; paint viali  ;# VSS
-box values 13.81 25.885 18.4 26.055; paint viali  ;# VSS
-box values 18.71 0.51 18.88 25.575; paint viali  ;# VSS
-box values 3.56 3.325 3.73 3.495; paint viali  ;# OUTN
-box values 3.56 6.015 3.73 6.185; paint viali  ;# OUTN
-box values 5.64 3.325 5.81 3.495; paint viali  ;# OUTP
-box values 5.64 6.015 5.81 6.185; paint viali  ;# OUTP
-box values 7.72 3.325 7.89 3.495; paint viali  ;# OUTP
-box values 7.72 6.015 7.89 6.185; paint viali  ;# OUTP
-box values 9.8 3.325 9.97 3.495; paint viali  ;# OUTN
-box values 9.8 6.015 9.97 6.185; paint viali  ;# OUTN
+box values 0.51 11.3 15.52 11.47; paint viali  ;# VSS
+box values 15.83 0.51 16 29.075; paint viali  ;# VSS
+box values 16.31 29.385 20.9 29.555; paint viali  ;# VSS
+box values 21.21 0.51 21.38 29.075; paint viali  ;# VSS
+box values 4.06 3.325 4.23 3.495; paint viali  ;# OUTN
+box values 4.06 6.015 4.23 6.185; paint viali  ;# OUTN
+box values 6.64 3.325 6.81 3.495; paint viali  ;# OUTP
+box values 6.64 6.015 6.81 6.185; paint viali  ;# OUTP
+box values 9.22 3.325 9.39 3.495; paint viali  ;# OUTP
+box values 9.22 6.015 9.39 6.185; paint viali  ;# OUTP
+box values 11.8 3.325 11.97 3.495; paint viali  ;# OUTN
+box values 11.8 6.015 11.97 6.185; paint viali  ;# OUTN
 # via1
-box values 2.475 2.925 2.735 3.185; paint via1  ;# TAIL
-box values 4.555 2.925 4.815 3.185; paint via1  ;# TAIL
-box values 6.635 2.925 6.895 3.185; paint via1  ;# TAIL
-box values 8.715 2.925 8.975 3.185; paint via1  ;# TAIL
-box values 10.795 2.925 11.055 3.185; paint via1  ;# TAIL
-box values 2.475 6.325 2.735 6.585; paint via1  ;# TAIL
-box values 4.555 6.325 4.815 6.585; paint via1  ;# TAIL
-box values 6.635 6.325 6.895 6.585; paint via1  ;# TAIL
-box values 8.715 6.325 8.975 6.585; paint via1  ;# TAIL
-box values 10.795 6.325 11.055 6.585; paint via1  ;# TAIL
-box values 3.515 4.025 3.775 4.285; paint via1  ;# OUTN
-box values 5.595 5.225 5.855 5.485; paint via1  ;# OUTP
-box values 7.675 5.225 7.935 5.485; paint via1  ;# OUTP
-box values 9.755 4.025 10.015 4.285; paint via1  ;# OUTN
-box values 3.515 1.435 3.775 1.695; paint via1  ;# INP
-box values 5.595 0.885 5.855 1.145; paint via1  ;# INN
-box values 7.675 0.885 7.935 1.145; paint via1  ;# INN
-box values 9.755 1.435 10.015 1.695; paint via1  ;# INP
-box values 3.515 8.365 3.775 8.625; paint via1  ;# INP
-box values 5.595 7.815 5.855 8.075; paint via1  ;# INN
-box values 7.675 7.815 7.935 8.075; paint via1  ;# INN
-box values 9.755 8.365 10.015 8.625; paint via1  ;# INP
-box values 6.635 10.04 6.895 10.3; paint via1  ;# TAIL
-box values 3.91 9.265 4.17 9.525; paint via1  ;# VBN
-box values 16.575 4.625 16.835 4.885; paint via1  ;# OUTN
-box values 15.375 4.625 15.635 4.885; paint via1  ;# OUTP
-box values 16.575 24.725 16.835 24.985; paint via1  ;# VDD
-box values 15.375 24.725 15.635 24.985; paint via1  ;# VDD
+box values 2.725 2.925 2.985 3.185; paint via1  ;# TAIL
+box values 5.305 2.925 5.565 3.185; paint via1  ;# TAIL
+box values 7.885 2.925 8.145 3.185; paint via1  ;# TAIL
+box values 10.465 2.925 10.725 3.185; paint via1  ;# TAIL
+box values 13.045 2.925 13.305 3.185; paint via1  ;# TAIL
+box values 2.725 6.325 2.985 6.585; paint via1  ;# TAIL
+box values 5.305 6.325 5.565 6.585; paint via1  ;# TAIL
+box values 7.885 6.325 8.145 6.585; paint via1  ;# TAIL
+box values 10.465 6.325 10.725 6.585; paint via1  ;# TAIL
+box values 13.045 6.325 13.305 6.585; paint via1  ;# TAIL
+box values 4.015 4.025 4.275 4.285; paint via1  ;# OUTN
+box values 6.595 5.225 6.855 5.485; paint via1  ;# OUTP
+box values 9.175 5.225 9.435 5.485; paint via1  ;# OUTP
+box values 11.755 4.025 12.015 4.285; paint via1  ;# OUTN
+box values 4.015 1.435 4.275 1.695; paint via1  ;# INP
+box values 6.595 0.885 6.855 1.145; paint via1  ;# INN
+box values 9.175 0.885 9.435 1.145; paint via1  ;# INN
+box values 11.755 1.435 12.015 1.695; paint via1  ;# INP
+box values 4.015 8.365 4.275 8.625; paint via1  ;# INP
+box values 6.595 7.815 6.855 8.075; paint via1  ;# INN
+box values 9.175 7.815 9.435 8.075; paint via1  ;# INN
+box values 11.755 8.365 12.015 8.625; paint via1  ;# INP
+box values 7.885 10.04 8.145 10.3; paint via1  ;# TAIL
+box values 5.16 9.265 5.42 9.525; paint via1  ;# VBN
+box values 19.075 4.625 19.335 4.885; paint via1  ;# OUTN
+box values 17.875 4.625 18.135 4.885; paint via1  ;# OUTP
+box values 19.075 28.225 19.335 28.485; paint via1  ;# VDD
+box values 17.875 28.225 18.135 28.485; paint via1  ;# VDD
 # via2
 box values 1.24 1.425 1.52 1.705; paint via2  ;# INP
 box values 1.24 8.355 1.52 8.635; paint via2  ;# INP
 box values 0.54 0.875 0.82 1.155; paint via2  ;# INN
 box values 0.54 7.805 0.82 8.085; paint via2  ;# INN
-box values 6.625 10.03 6.905 10.31; paint via2  ;# TAIL
-box values 6.625 2.915 6.905 3.195; paint via2  ;# TAIL
-box values 6.625 6.315 6.905 6.595; paint via2  ;# TAIL
+box values 7.875 10.03 8.155 10.31; paint via2  ;# TAIL
+box values 7.875 2.915 8.155 3.195; paint via2  ;# TAIL
+box values 7.875 6.315 8.155 6.595; paint via2  ;# TAIL
 
 # labels, ports in the subcircuit's order
-box values 16.105 24.855 16.105 24.855; label VDD c metal2
+box values 18.605 28.355 18.605 28.355; label VDD c metal2
 port make 1
 box values 0.115 0.115 0.115 0.115; label VSS c metal1
 port make 2
@@ -296,12 +296,12 @@ box values 1.38 4.755 1.38 4.755; label INP c metal3
 port make 3
 box values 0.68 4.755 0.68 4.755; label INN c metal3
 port make 4
-box values 13.83 5.355 13.83 5.355; label OUTP c metal2
+box values 16.33 5.355 16.33 5.355; label OUTP c metal2
 port make 5
-box values 13.83 4.155 13.83 4.155; label OUTN c metal2
+box values 16.33 4.155 16.33 4.155; label OUTN c metal2
 port make 6
 box values 0.53 9.395 0.53 9.395; label VBN c metal2
 port make 7
-box values 7.285 3.055 7.285 3.055; label TAIL c metal2
+box values 8.66 3.055 8.66 3.055; label TAIL c metal2
 select clear
 box values 0 0 0 0

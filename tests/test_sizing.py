@@ -69,6 +69,75 @@ def test_bench_carries_the_sizing_bias(loaded):
     assert params["iref"] == f"{sizing.tail_ua}u"
     assert int(params["bias_m"]) == sizing.tail_fingers
     assert float(params["bias_l"]) == sizing.tail_l_um
+    assert float(params["vcm_drop"]) == sizing.out_drop_v
+
+
+# landing on the targets
+
+P1 = proof.TARGETS[0]
+
+
+@pytest.fixture(scope="module")
+def p1(loaded):
+    return stage.size_stage(P1, loaded)
+
+
+def test_landed_gain_and_pole_sit_just_above_their_targets(p1, loaded):
+    found = stage.predicted(p1, loaded, P1.corner)
+    assert P1.gain <= found.gain <= P1.gain * (1 + stage.GAIN_MARGIN) * 1.01
+    assert P1.pole_mhz <= found.bw_mhz
+    assert stage.current_excess(P1, p1, loaded) <= stage.CURRENT_BAR
+
+
+def test_gain_held_at_every_gain_corner(loaded):
+    sizing = stage.lim_stage_sizing(loaded)
+    for corner in stage.LIM_STAGE.gain_corners:
+        assert stage.predicted(sizing, loaded, corner).gain >= stage.LIM_STAGE.gain, corner
+
+
+def test_chained_drop_is_the_stage_own(p1, loaded):
+    found = stage.predicted(p1, loaded, P1.corner)
+    # the input sits at the output common mode: drop = I_tail / 2 x R_L
+    assert p1.chained
+    assert p1.out_drop_v == pytest.approx(found.idd_ua * 0.5e-6 * found.load_ohm, rel=1e-3)
+    # at ss_hot the same current runs through 2300 instead of 2000 ohm/sq
+    ratio = stage.xhigh_po_ohm(p1.load_l_um, res="high") / stage.xhigh_po_ohm(p1.load_l_um, res="nom")
+    assert p1.in_drop_v("ss_hot") == pytest.approx(p1.out_drop_v * ratio)
+    assert stage.lim_stage_sizing(loaded).in_drop_v("ss_hot") == 0.3
+
+
+def test_least_current_by_hand():
+    # 2 x 2 pi x 15 MHz x 4.2 x 50 fF / 20 = 1.979 uA
+    assert stage.least_current_ua(stage.LIM_STAGE, 50.0) == pytest.approx(1.979, abs=1e-3)
+
+
+def test_one_finger_too_many_moves_to_a_longer_l(loaded):
+    # p5: one finger at L 1 um draws 1.4 x the least current and two at 1.5 um more,
+    # so the tool settles between the table's lengths
+    sizing = stage.size_stage(proof.TARGETS[4], loaded)
+    assert sizing.pair_fingers == 1 and 1.0 < sizing.pair_l_um < 1.5
+    assert stage.current_excess(proof.TARGETS[4], sizing, loaded) <= stage.CURRENT_BAR
+    assert not sizing.quantum
+
+
+def test_layout_quantum_is_named(loaded):
+    sizing = stage.lim_stage_sizing(loaded)
+    assert sizing.pair_fingers == 8 and sizing.pair_l_um <= stage.LIM_STAGE.max_l_um
+    assert "8 fingers, the layout's rows, the least" in sizing.quantum
+
+
+def test_refusal_says_what_fits(loaded):
+    with pytest.raises(kit.SizeError, match=r"no tail headroom.*greatest gain that fits is 2\.\d+.*"
+                                            r"least gm/ID that fits is \d+"):
+        stage.size_stage(proof.TARGETS[7], loaded)
+
+
+def test_quantum_note_by_kind():
+    sizing = dataclasses.replace(stage.lim_stage_sizing(), pair_fingers=4, pair_l_um=4.0)
+    rounding = stage.quantum_note(dataclasses.replace(stage.LIM_STAGE, finger_multiple=1), sizing, 1.3)
+    assert "whole fingers where 3.20 would do" in rounding
+    least = stage.quantum_note(dataclasses.replace(stage.LIM_STAGE, finger_multiple=4), sizing, 1.3)
+    assert "4 fingers, the layout's rows, the least" in least
 
 
 # the proof's bookkeeping
@@ -97,6 +166,26 @@ def test_error_sense():
 def test_unsized_target_misses_every_figure():
     r = Row(stage.LIM_STAGE, error="not sized: no headroom")
     assert set(r.misses()) == set(proof.FIGURES)
+    assert r.target_misses() == {}
+
+
+def target_row(gain, bw, idd, least=2.0):
+    r = Row(P1, sizing=stage.lim_stage_sizing())
+    r.simulated = {"gain": gain, "bw_mhz": bw, "idd_ua": idd}
+    r.least_ua = least
+    return r
+
+
+@pytest.mark.parametrize("gain, bw, idd, missed", [
+    (4.2, 15.0, 2.5, set()),
+    (4.199, 15.0, 2.5, {"gain_target"}),
+    (4.2, 14.99, 2.5, {"pole_target"}),
+    (4.2, 15.0, 2.0 * stage.CURRENT_BAR + 0.002, {"current_target"}),
+    (4.2, 15.0, 2.0 * stage.CURRENT_BAR - 0.002, set()),
+    (4.1, 14.0, 3.0, {"gain_target", "pole_target", "current_target"}),
+])
+def test_targets_either_side(gain, bw, idd, missed):
+    assert set(target_row(gain, bw, idd).target_misses()) == missed
 
 
 def test_pending_rows_read(tmp_path):
@@ -128,3 +217,15 @@ def test_proof_fails_on_an_unlisted_or_stale_miss(tmp_path, monkeypatch):
     assert proof.main([]) == 1
     pending.write_text(listed + "sizing:p9/gain  old\n")
     assert proof.main([]) == 1
+
+
+def test_proof_fails_on_an_unlisted_target_miss(tmp_path, monkeypatch):
+    found = target_row(4.1, 15.0, 2.5)
+    found.predicted = dict(found.simulated)
+    monkeypatch.setattr(proof, "run", lambda *args, **kwargs: [found])
+    pending = tmp_path / "pending"
+    monkeypatch.setattr(proof, "PENDING", pending)
+    pending.write_text("")
+    assert proof.main([]) == 1
+    pending.write_text("sizing:p1/gain_target  under its target\n")
+    assert proof.main([]) == 0

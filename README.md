@@ -10,7 +10,7 @@ wake-up receiver baseband (`wurx`).
 The first cell built is `lim_stage`, one differential gain stage of the
 limiting chain (S2..S4): an nfet_01v8_lvt pair drawn common-centroid with
 dummies inside a p-tap guard ring, res_xhigh_po loads and an nfet tail, sized by
-the tool from its device tables. Its figures are in *lim_stage* (docs), the
+the tool from its device tables. Its figures are in *lim_stage*, the
 sizing method and the tool's proof in *Stage sizing*, and the tables in *Device
 tables*.
 
@@ -22,7 +22,7 @@ tables*.
 | `make test` | the same build, the tests (`pytest`), the layer check of every layout, then sign-off of every configuration |
 | `make tables` | gm/ID, intrinsic-gain and fT tables of the three devices at the five corners, into `build/tables/` |
 | `make check-layout` | the layer check of guard rings, common centroid and dummies on the built layouts |
-| `make proof` | the tool's proof: nine stage sizings, predicted against ngspice |
+| `make proof` | the tool's proof: nine stage sizings, predicted against ngspice and held to their targets |
 | `make views` | copies the regenerated `cells/` and `layout/` views over the committed ones |
 | `python -m gauge netlist CELL --out FILE` | one cell's netlist |
 | `python -m gauge layout CELL --out FILE` | one cell's Magic Tcl |
@@ -30,8 +30,10 @@ tables*.
 | `python -m gauge proof` | the proof's table of predicted and simulated figures |
 
 Both `make` and `make test` do their own set-up on a fresh machine, given the
-tools below. CI (`.ci/run`) makes a venv under `build/`, runs `make test`, and
-prints the open items.
+tools below: the first target that needs Python makes a venv in `build/venv` and
+installs the tool into it with its test extra (`make venv` does only that). CI
+(`.ci/run`) checks that the tools are on PATH, runs `make test`, and prints the
+open items.
 
 ## Tools the project needs
 
@@ -63,7 +65,7 @@ row, cell and fault not yet built stands in `signoff/pending`, which CI prints.
 | `layout/` | generated Magic Tcl (committed, compared likewise) and the Magic build script |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `docs/`, `doc/` | cell documents and the review tables |
+| `doc/` | cell and study documents, and the design-review page |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 
 GDS, .mag, extraction output and waveforms are built under `build/` and never

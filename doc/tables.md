@@ -160,7 +160,7 @@ Each figure shows one device at tt, 27 C, with W = 1 um, VDS = 0.6 V and
 VSB = 0, one curve for each L of the table: gm/ID against VGS, and ID/W, gm/gds
 and fT against gm/ID. The curves against gm/ID stop where ID/W falls to
 1e-10 A/um, so that the weak-inversion floor does not fold them. The figures
-were made by `build/venv/bin/python -m gauge.plots --out docs/img` from the
+were made by `build/venv/bin/python -m gauge.plots --out doc/img` from the
 `build/tables/tt.npz` of the build above.
 
 ![gm/ID charts of nfet_01v8_lvt at tt](img/tables_tt_nfet_01v8_lvt.png)
