@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first review found ten
+Two reviews of the plan came before design work. The first found ten
 faults (R1 to R10), kept in *Design review of the plan* (shared); the second
 found four cases, entered here when none of the parts they concern was built,
 so they were checked by arithmetic only. A third review tried what had landed.

@@ -318,9 +318,8 @@ def test_clean_stage_passes(tmp_path):
     assert f"are {load.load_w_um:g} x " in found["load", "finger_size"].text
 
 
-def test_ring_with_one_gap_fails(tmp_path):
-    layout = drawn()
-    # cut 1 um out of the ring's left side, in every layer of it
+def cut_ring_left(layout):
+    """Cut 1 um out of the ring's left side, in every layer of it."""
     left = [p for p in layout.paints if p.rect.x0 < floorplan.RING_METAL_NM
             and p.rect.y1 - p.rect.y0 > 10 * floorplan.RING_METAL_NM]
     assert left
@@ -330,6 +329,11 @@ def test_ring_with_one_gap_fails(tmp_path):
         r = paint.rect
         layout.paints += [dataclasses.replace(paint, rect=tcl.Rect(r.x0, r.y0, r.x1, middle - 500)),
                           dataclasses.replace(paint, rect=tcl.Rect(r.x0, middle + 500, r.x1, r.y1))]
+
+
+def test_ring_with_one_gap_fails(tmp_path):
+    layout = drawn()
+    cut_ring_left(layout)
     found = check(tmp_path, layout)
     assert not found["pair", "guard_ring"].ok
     assert "open in tap, li, met1" in found["pair", "guard_ring"].text
@@ -494,14 +498,7 @@ def test_notched_gate_names_what_cannot_be_judged_and_judges_the_rest(tmp_path):
     layout = drawn()
     extra = notch(layout, "pair_a_0")
     # and a fault the notch must not hide: a gap in the ring
-    left = [p for p in layout.paints if p.rect.x0 < floorplan.RING_METAL_NM
-            and p.rect.y1 - p.rect.y0 > 10 * floorplan.RING_METAL_NM]
-    middle = (left[0].rect.y0 + left[0].rect.y1) // 2
-    for paint in left:
-        layout.paints.remove(paint)
-        r = paint.rect
-        layout.paints += [dataclasses.replace(paint, rect=tcl.Rect(r.x0, r.y0, r.x1, middle - 500)),
-                          dataclasses.replace(paint, rect=tcl.Rect(r.x0, middle + 500, r.x1, r.y1))]
+    cut_ring_left(layout)
     found = check(tmp_path, layout, extra)
     assert "Device has multiple lengths" in found["cell", "extraction"].text
     for prop in ("finger_size", "dummies"):
