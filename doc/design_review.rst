@@ -194,8 +194,11 @@ CI time budget
 The whole of ``.ci/run`` must end within 60 minutes on two cores. The shares
 below are the budget that each part is built to; each is replaced by its
 measured time when the part runs in CI. With lim_stage, the tables, the proof
-and two faults built, ``.ci/run`` on a clean clone of commit 5c50a4b took 3 min 15 s
-of wall time and 4 min 47 s of CPU time on an 8-CPU machine.
+and two faults built, ``.ci/run`` on a clean clone of commit 3f714a8 with an
+empty HOME took 6 min 57 s of wall time on an 8-CPU machine, of which the tests
+took 4 min 44 s, most of it one Magic build after another in the layer check's
+cases. ``make test`` on another clean clone of that commit took 7 min 10 s of
+wall time and 9 min 0 s of CPU time (user and system).
 
 .. list-table::
    :header-rows: 1
