@@ -132,6 +132,30 @@ def test_refusal_says_what_fits(loaded):
         stage.size_stage(proof.TARGETS[7], loaded)
 
 
+def at_l(l_um):
+    return dataclasses.replace(stage.first_cut_budget(), pair_l_um=l_um)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_shortest_within_the_bar_either_order(order):
+    bar = stage.CURRENT_BAR
+    landed = [(bar - 0.01, at_l(2.0)), (bar, at_l(1.0)), (bar + 0.01, at_l(0.5))][::order]
+    excess, sizing = stage.pick(landed)
+    assert sizing.pair_l_um == 1.0 and excess == bar
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_least_excess_when_none_is_within_either_order(order):
+    bar = stage.CURRENT_BAR
+    landed = [(bar + 0.02, at_l(0.5)), (bar + 0.01, at_l(4.0))][::order]
+    assert stage.pick(landed)[1].pair_l_um == 4.0
+
+
+def test_pick_from_nothing_fails():
+    with pytest.raises(kit.SizeError):
+        stage.pick([])
+
+
 def test_quantum_note_by_kind():
     sizing = dataclasses.replace(stage.lim_stage_sizing(), pair_fingers=4, pair_l_um=4.0)
     rounding = stage.quantum_note(dataclasses.replace(stage.LIM_STAGE, finger_multiple=1), sizing, 1.3)

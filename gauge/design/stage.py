@@ -388,17 +388,24 @@ def size_stage(target: StageTarget, tables: dict) -> StageSizing:
         landed.append((excess, sizing))
     if landed:
         landed += between_lengths(target, tables, [s for _, s in landed], lengths)
-        within = [(s.pair_l_um, s) for excess, s in landed if excess <= CURRENT_BAR]
-        if within:
-            return min(within, key=lambda pair: pair[0])[1]
-        excess, sizing = min(landed, key=lambda pair: pair[0])
-        return replace(sizing, quantum=quantum_note(target, sizing, excess))
+        excess, sizing = pick(landed)
+        return sizing if excess <= CURRENT_BAR else replace(sizing, quantum=quantum_note(target, sizing, excess))
     if not refusals:
         raise kit.SizeError(f"{target.name}: no table L within {target.min_l_um}..{target.max_l_um} um")
     reason = next((r for r in refusals if "headroom" in r), refusals[-1])
     if "headroom" in reason:
         reason += "; " + what_fits(target, tables)
     raise kit.SizeError(reason)
+
+
+def pick(landed: list[tuple[float, StageSizing]]) -> tuple[float, StageSizing]:
+    """(excess, sizing): the shortest L within CURRENT_BAR, else the least excess."""
+    if not landed:
+        raise kit.SizeError("no landed sizing to pick from")
+    within = [(excess, s) for excess, s in landed if excess <= CURRENT_BAR]
+    if within:
+        return min(within, key=lambda pair: pair[1].pair_l_um)
+    return min(landed, key=lambda pair: pair[0])
 
 
 def between_lengths(target: StageTarget, tables: dict, sizings: list[StageSizing],
