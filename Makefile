@@ -11,9 +11,11 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = lim_stage
+# every generated schematic; the cells with a layout so far
+CELLS = lim_stage s1_stage offset_loop lim_bias lim_amp
+LAYOUT_CELLS = lim_stage
 
-.PHONY: all venv netlists layout tables views check-layout check-op signoff test
+.PHONY: all venv netlists schematics layout tables views check-layout check-op predict proof signoff test
 
 # a recipe that fails leaves no target behind
 .DELETE_ON_ERROR:
@@ -35,12 +37,17 @@ build/cells/%.spice: tables FORCE
 	rm -f $@
 	$(PYTHON) -m gauge netlist $* --out $@
 
+# the committed schematics regenerated in place, from build/tables (a fault's build: a patched
+# template or sizing shows up in the cell that signoff simulates)
+schematics: | $(VENV_STAMP)
+	for cell in $(CELLS); do $(PYTHON) -m gauge netlist $$cell --out cells/$$cell.spice || exit 1; done
+
 # a layout script that cannot be written takes the views built from the old one with it
 build/layout/%.tcl: tables FORCE
 	rm -f $@ build/gds/$*.gds build/mag/$*.mag
 	$(PYTHON) -m gauge layout $* --out $@
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # device tables at every corner, one ngspice process a corner, all in parallel
 CORNERS = tt ss_hot ff_cold sf fs
@@ -58,22 +65,31 @@ build/gds/%.gds: build/layout/%.tcl layout/build.tcl
 		|| { tail -30 build/mag/$*.magic.log; rm -f $@ build/mag/$*.mag; exit 1; }
 	test -s $@ && test -s build/mag/$*.mag
 
+# lim_amp's predicted figures at every corner (the document compares them with the benches)
+predict: tables | $(VENV_STAMP)
+	$(PYTHON) -m gauge predict
+
+# lim_amp's hand-calculation and leakage runs (the lim_amp page's figures): the decks of doc/runs/lim_amp
+# on the committed cells, three ngspice processes at a time, into build/lim_amp_hand
+lim-amp-hand: tables | $(VENV_STAMP)
+	$(PYTHON) doc/runs/lim_amp/run.py --out build/lim_amp_hand
+
 # the sizing tool's proof: its predictions against ngspice; misses must stand on signoff/pending
 proof: tables | $(VENV_STAMP)
 	$(PYTHON) -m gauge proof
 
 # layer check of the built layouts: guard rings, common centroid, dummies (reads build/, builds nothing)
 check-layout: | $(VENV_STAMP)
-	$(PYTHON) -m gauge.checks.guard $(CELLS)
+	$(PYTHON) -m gauge.checks.guard $(LAYOUT_CELLS)
 
 # mirror sizings against ngspice operating points (reads build/tables, builds nothing)
 check-op: | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests/test_operating_point.py
 
 # copy the regenerated views over the committed ones (after a change of the generators)
-views: netlists $(CELLS:%=build/layout/%.tcl)
+views: netlists $(LAYOUT_CELLS:%=build/layout/%.tcl)
 	cp $(CELLS:%=build/cells/%.spice) cells/
-	cp $(CELLS:%=build/layout/%.tcl) layout/
+	cp $(LAYOUT_CELLS:%=build/layout/%.tcl) layout/
 
 define run_signoff
 	signoff lock

@@ -21,28 +21,41 @@ First review
      - state
    * - R1
      - the offset loop as budgeted cannot be built; it needs an integrating loop, f_hp <= 300 Hz
-     - ac bench's f_hp_khz and the row loop_hp
-     - not built yet: comes with the offset loop (lim_amp)
+     - an integrating loop (gm-C integrator behind a 0.05 divider, degenerated
+       feedback pair into S1's outputs) sized from the f_hp window by the tool;
+       the ac bench's f_hp_khz and the row loop_hp, 0.085..0.193 kHz at the five
+       corners on the schematic (``signoff run signoff/lim_amp.toml``); the
+       loop's area 4048 um2 (``tests/test_lim_amp.py``: just over the budget
+       raises); leakage at 85 C in *lim_amp* (``make lim-amp-hand``)
+     - built at schematic level; the row waits for the layout
    * - R2
      - a residual input offset moves the edge by asin(Vr / 3 mV); size the loop from phase_mismatch
-     - row phase_mismatch, 20 samples; the study's per-sample prediction
-     - not built yet: comes with the phase bench and the study
+     - row phase_mismatch, 20 samples; the study's per-sample prediction; the
+       project's row loop_gain (at least 50 dB, from the 20 uV budget) on the ac
+       bench, 76.0..80.5 dB on the schematic
+     - loop gain built; the residual at 3 mV is 30.4 uV at ss_hot, over the
+       budget (pending list); the phase rows come with the phase bench
    * - R3
      - an input pair at vdd/2 has no tail headroom at fs and ss_hot
      - the sizing's headroom equation at fs and ss_hot (``gauge/design/stage.py``; ``tests/test_sizing.py`` steps 2 mV either side of its limit); row stage_headroom (tail node at least 226 mV, the tail's 176 mV VDsat plus 50 mV) at all five corners on the extracted lim_stage, in ``signoff run signoff/lim_amp.toml``; S1 comes with lim_amp
-     - built for S2..S4; S1 not built yet
+     - built for S2..S4; S1 is a native pair sized by the same equation at fs
+       and ss_hot, +278.5 mV of margin (``tests/test_lim_amp.py``: an lvt pair
+       of the same size falls below it; *lim_amp*, "S1: the candidates")
    * - R4
      - nfet_03v3_nvt is modelled only for L 0.5..0.908 um
      - ``gauge/kit.py`` holds the range, read against the kit's model bins; ``tests/test_kit.py`` shows L = 0.91 um raising before ngspice runs; the native device's table grid is L 0.5..0.9 um, and ``make tables`` simulates every grid point at all five corners in CI
      - built
    * - R5
      - short_offset_cap cannot fail gain on a symmetric netlist
-     - the ac bench's 3 mV DC input offset; fault short_offset_cap
-     - not built yet: comes with the offset loop and the ac bench
+     - the ac bench's 3 mV DC input offset; fault short_offset_cap, a bridge
+       across the loop's capacitor, caught by spec:gain (10.6..26.7 dB) in
+       ``signoff run signoff/lim_amp.toml``
+     - built
    * - R6
      - open_tail cannot fail a current row that has only a maximum
-     - row current_min; fault open_tail on the built layout
-     - not built yet: comes with the lim_amp layout
+     - row current_min (22.1 uA: the lowest prediction less 15 %), met on the
+       schematic at 25.03 uA least; fault open_tail on the built layout
+     - row built; the fault comes with the lim_amp layout
    * - R7
      - the phase bench as first written costs 9.4 CPU-hours a run
      - cosine onset, 2..5 ns steps with cubic interpolation, compared once with a 0.185 ns reference
@@ -57,8 +70,12 @@ First review
      - built
    * - R10
      - ngspice leaves a beta-multiplier's zero state by itself, so startup cannot see a missing start-up device
-     - start-up bench from a forced zero state and a ramp; fault no_startup; row startup_off
-     - not built yet: comes with the bias
+     - start-up bench from a forced zero state and a ramp; started needs the bias
+       at its operating point within 20 us (without its start-up device the
+       reference leaves its zero state on leakage, 78 us to 32 ms later); fault
+       no_startup caught by spec:startup at every corner; row startup_off
+       (0.0038 nA at most) in ``signoff run signoff/lim_amp.toml``
+     - built at schematic level
 
 A second fact about the kit came up while the stage was sized: instances of
 nfet_01v8_lvt and pfet_01v8_lvt with 1 um fingers and a total W of 4 to 7 um
@@ -122,7 +139,9 @@ list until its bench runs.
        loop's nodes and the bias nodes reach their operating-point values
        within 10 ms, the same bound and reason as case 2.
      - rows startup (locked) and startup_settle (startup.settle_ms at most
-       10 ms); not built yet, on the pending list
+       10 ms): the start-up bench's four runs, 4.35..8.40 ms at the five
+       corners on the schematic, with the loop's capacitor on VBN (from VSS
+       the loop's node took 24..36 ms); pending until the layout
    * - 4
      - Five minutes a phase run and 25 runs a sign-off on two cores take
        62.5 minutes, over the 60 minutes that the whole CI run may take.

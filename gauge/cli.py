@@ -6,10 +6,14 @@ from pathlib import Path
 
 from gauge import kit, netlist
 from gauge.tables import TableError
-from gauge.design import stage
+from gauge.design import lim_amp, stage
 
 CELLS = {
     "lim_stage": (stage.lim_stage_sizing, "lim_stage.spice.j2"),
+    "s1_stage": (lim_amp.s1_sizing, "s1_stage.spice.j2"),
+    "offset_loop": (lim_amp.loop_sizing, "offset_loop.spice.j2"),
+    "lim_bias": (lim_amp.bias_sizing, "lim_bias.spice.j2"),
+    "lim_amp": (lim_amp.lim_amp_sizing, "lim_amp.spice.j2"),
 }
 
 
@@ -26,6 +30,7 @@ def main(argv=None) -> int:
         sub = commands.add_parser(name)
         sub.add_argument("cell")
         sub.add_argument("--out", type=Path, required=True)
+    commands.add_parser("predict", help="lim_amp's predicted figures at every corner")
     sub = commands.add_parser("proof", help="sizings predicted against ngspice")
     sub.add_argument("--tables", type=Path, default=Path("build/tables"))
     sub.add_argument("--runs", type=Path, default=Path("build/proof"))
@@ -37,6 +42,9 @@ def main(argv=None) -> int:
 
     if args.command == "tables":
         return tables_command(args)
+    if args.command == "predict":
+        from gauge import chain
+        return chain.main([])
     if args.command == "proof":
         from gauge import proof
         return proof.main(["--tables", str(args.tables), "--runs", str(args.runs)])

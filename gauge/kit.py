@@ -41,6 +41,20 @@ DEVICES = {
     "nfet_03v3_nvt": Device("sky130_fd_pr__nfet_03v3_nvt", "nfet", 0.5, 0.908, 0.42, 100.0),
     "res_xhigh_po_0p35": Device("sky130_fd_pr__res_xhigh_po_0p35", "resistor", 0.5, 500.0,
                                 0.35, 0.35, fixed_w_um=0.35),
+    # the wider body for loads whose match sets an offset: mismatch 4.64 % / sqrt(w l)
+    "res_xhigh_po_1p41": Device("sky130_fd_pr__res_xhigh_po_1p41", "resistor", 0.5, 500.0,
+                                1.41, 1.41, fixed_w_um=1.41),
+    # MIM between metal 3 and the cap layer; the kit's rules draw it 2..30 um a side
+    "cap_mim_m3_1": Device("sky130_fd_pr__cap_mim_m3_1", "capacitor", 2.0, 30.0, 2.0, 30.0),
+}
+
+# gate overlap capacitance a side (cgso = cgdo), F/m at nominal oxide, from the kit's models: the
+# tables' cgg, cgs and cgd come from ngspice's operating-point report, which holds the intrinsic
+# charges only, so a predictor adds these (a gate-drain overlap sees the Miller gain)
+OVERLAP_F_PER_M = {
+    "nfet_01v8_lvt": 2.392894381e-10,
+    "pfet_01v8_lvt": 2e-11,
+    "nfet_03v3_nvt": 2.517561582e-10,
 }
 
 # model file of each device, under libs.tech/combined
@@ -129,6 +143,10 @@ def check_size(device: str, l_um: float, w_um: float | None = None, fingers: int
     dev = DEVICES[device]
     if not dev.l_min_um <= l_um <= dev.l_max_um:
         raise SizeError(f"{device}: L = {l_um} um is outside {dev.l_min_um}..{dev.l_max_um} um")
+    if dev.kind == "capacitor":
+        if w_um is None or not dev.w_min_um <= w_um <= dev.w_max_um:
+            raise SizeError(f"{device}: W = {w_um} um is outside {dev.w_min_um}..{dev.w_max_um} um")
+        return
     if dev.kind == "resistor":
         if w_um is not None and abs(w_um - dev.fixed_w_um) > 1e-9:
             raise SizeError(f"{device}: W = {w_um} um, the kit cell is {dev.fixed_w_um} um wide")

@@ -19,6 +19,7 @@ class StageFigures:
     gds_us: float
     load_ohm: float
     c_out_ff: float
+    c_in_ff: float = 0.0        # one input's differential-mode load: Cgg + Cgd A (Miller)
 
     @property
     def gain_db(self) -> float:
@@ -65,11 +66,20 @@ def stage_figures(sizing: stage.StageSizing, table, corner: kit.Corner, *, iref_
     gm = sizing.pair_fingers * table.lookup(sizing.pair_device, "gm", **at)
     gds = sizing.pair_fingers * table.lookup(sizing.pair_device, "gds", **at)
     cgd = sizing.pair_fingers * table.lookup(sizing.pair_device, "cgd", **at)
+    # the gate's own capacitance from cgg, not cgs: the DC sweep's cgs and cgd are unreliable
+    # in sign and size (design review, closing note), cgg is not
+    cgg = sizing.pair_fingers * table.lookup(sizing.pair_device, "cgg", **at)
 
-    # A = gm (R_L || 1/gds); fp = 1 / (2 pi R_out C_out), C_out = C_L + Cgd (the input is driven)
-    # + the load's end capacitance; no junctions, as in a netlist with no drawn areas
+    # the gate overlaps, which the tables' intrinsic capacitances leave out (kit.OVERLAP_F_PER_M)
+    overlap = kit.OVERLAP_F_PER_M[sizing.pair_device] * sizing.pair_fingers * w * 1e-6
+
+    # A = gm (R_L || 1/gds); fp = 1 / (2 pi R_out C_out), C_out = C_L + Cgd and the gate-drain
+    # overlap (the input is driven) + the load's end capacitance; no junctions, as in a netlist
+    # with no drawn areas. An input takes Cgg, the gate-source overlap and the gate-drain part
+    # times (1 + A) (Miller)
     r_out = 1 / (1 / load_ohm + gds)
-    c_out = load_ff * 1e-15 + cgd + stage.xhigh_po_end_ff(sizing.load_l_um, sizing.load_w_um) * 1e-15
+    c_out = load_ff * 1e-15 + cgd + overlap + stage.xhigh_po_end_ff(sizing.load_l_um, sizing.load_w_um) * 1e-15
     return StageFigures(gain=gm * r_out, bw_mhz=1 / (2 * math.pi * r_out * c_out) / 1e6,
                         idd_ua=tail_a * 1e6, vtail_mv=vtail * 1e3, gm_us=gm * 1e6, gds_us=gds * 1e6,
-                        load_ohm=load_ohm, c_out_ff=c_out * 1e15)
+                        load_ohm=load_ohm, c_out_ff=c_out * 1e15,
+                        c_in_ff=(cgg + overlap + (cgd + overlap) * gm * r_out) * 1e15)

@@ -124,4 +124,6 @@ def test_instances_sit_on_their_rail(built_tt, make, rail):
     assert [m[:5] for m in mos] == [["xin", "IIN", "IIN", rail, rail], ["xout", "IOUT", "IIN", rail, rail]]
     for m in mos:
         assert m[5] == model
-        assert m[6:] == [f"w={kit.FINGER_W_UM}", f"l={sizing.l_um}", "nf=1", f"m={sizing.fingers}"]
+        # mult = m: the kit's mismatch reads mult, ngspice's multiplier is m
+        assert m[6:] == [f"w={kit.FINGER_W_UM}", f"l={sizing.l_um}", "nf=1", f"mult={sizing.fingers}",
+                         f"m={sizing.fingers}"]

@@ -1,0 +1,62 @@
+* offset: input-referred DC offset of lim_amp with the offset loop closed (row offset: 100 mismatch samples at tt)
+* vos_mv = V(OUTP,OUTN) at DC / |A(150 kHz)|, the locked row's definition: the output DC that the loop leaves,
+* referred to the input through the in-band gain. Zero differential input; vout_mv is that output DC.
+
+vdd vdd 0 {vdd}
+xdut vdd 0 inp inn outp outn lim_amp
+
+* input: common mode vdd/2 through 1 kOhm a side; vid is the differential input, split by ideal E-sources
+vcm cm 0 {vdd/2}
+vid d 0 dc 0 ac 1
+eip sp cm d 0 0.5
+ein sn cm d 0 -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+
+* the PDC edge detector's input on each side
+cloadp outp 0 20f
+cloadn outn 0 20f
+
+* with the default gmin ngspice's dynamic gmin stepping landed on a false op at the nA nodes (OUTP at 4 V at ff_cold)
+.options gmin=1e-15
+* the kit's poly resistors have non-physical solutions at kV (unbounded voltage coefficient), which a direct Newton
+* step from the default start can reach through the loop's sense divider: start gmin stepping near the op instead
+.options noopiter gminfactor=2
+.nodeset v(outp)={vdd-0.2} v(outn)={vdd-0.2} v(xdut.xloop.spd)={vdd-0.2} v(xdut.xloop.snd)={vdd-0.2}
++ v(xdut.xloop.x)=0.4 v(xdut.o1p)={vdd-0.3} v(xdut.o1n)={vdd-0.3} v(xdut.vbn)=0.6 v(xdut.pg)={vdd-0.78} v(xdut.vbl)=0.33
+
+.control
+set num_threads=1
+* A false op shows as a node outside the rails: the op is tried again with other gmin steps (the later analyses
+* keep the option that found it), three tries at most, and with none on the rails no figure is printed.
+set op_ok = 0
+foreach gmin_factor 2 3 5
+  option gminfactor=$gmin_factor
+  op
+  let lo = -0.05
+  let hi = v(vdd) + 0.05
+  let inside = (v(outp) gt lo) & (v(outp) lt hi) & (v(outn) gt lo) & (v(outn) lt hi) & (v(xdut.xloop.x) gt lo) & (v(xdut.xloop.x) lt hi) & (v(xdut.vbn) gt lo) & (v(xdut.pg) lt hi)
+  if inside
+    set op_ok = 1
+    break
+  end
+  echo "op with gminfactor $gmin_factor: a watched node lies outside the rails"
+end
+let vout = (v(outp) - v(outn)) * 1e3
+set vout_v = "$&vout"
+* the loop's integrator node: near a rail (0 or vdd) the loop has run out of range and no longer cancels
+let vx = v(xdut.xloop.x)
+set vx_v = "$&vx"
+ac lin 1 150k 150k
+let a_mid = mag(v(outp) - v(outn))
+if $op_ok
+  let vout_mv = $vout_v
+  let vx_v = $vx_v
+  let gain_db = db(a_mid)
+  let vos_mv = vout_mv / a_mid
+  print vout_mv vx_v gain_db vos_mv
+else
+  echo "false operating point: a watched node lies outside the rails; no figure printed"
+end
+.endc
+.end

@@ -78,18 +78,20 @@ signoff/lim_amp.toml`, all on the tree that this table was committed with.
 
 | corner | gain, dB (pred / sch / ext) | bw, MHz (pred / sch / ext) | current, uA (pred / sch / ext) | tail node, mV (pred / sch / ext) |
 |---|---|---|---|---|
-| tt | 12.74 / 12.78 / 12.78 | 28.37 / 26.67 / 23.33 | 2.769 / 2.769 / 2.769 | 369.7 / 368.3 / 368.3 |
-| ss_hot | 12.82 / 12.82 / 12.82 | 24.69 / 23.13 / 20.15 | 2.759 / 2.748 / 2.748 | 329.6 / 327.1 / 327.1 |
-| ff_cold | 12.55 / 12.67 / 12.67 | 33.38 / 31.53 / 27.69 | 2.766 / 2.798 / 2.798 | 401.3 / 400.4 / 400.4 |
-| sf | 12.85 / 12.86 / 12.86 | 28.42 / 26.80 / 23.55 | 2.793 / 2.793 / 2.793 | 398.4 / 397.9 / 397.9 |
-| fs | 12.66 / 12.71 / 12.71 | 28.33 / 26.55 / 23.12 | 2.745 / 2.744 / 2.744 | 340.5 / 338.6 / 338.6 |
+| tt | 12.74 / 12.78 / 12.78 | 27.09 / 26.67 / 23.33 | 2.769 / 2.769 / 2.769 | 369.7 / 368.3 / 368.3 |
+| ss_hot | 12.82 / 12.82 / 12.82 | 23.57 / 23.13 / 20.15 | 2.759 / 2.748 / 2.748 | 329.6 / 327.1 / 327.1 |
+| ff_cold | 12.55 / 12.67 / 12.67 | 31.87 / 31.53 / 27.69 | 2.766 / 2.798 / 2.798 | 401.3 / 400.4 / 400.4 |
+| sf | 12.85 / 12.86 / 12.86 | 27.13 / 26.80 / 23.55 | 2.793 / 2.793 / 2.793 | 398.4 / 397.9 / 397.9 |
+| fs | 12.66 / 12.71 / 12.71 | 27.05 / 26.55 / 23.12 | 2.745 / 2.744 / 2.744 | 340.5 / 338.6 / 338.6 |
 
 Gain, current and tail node do not change with extraction, since they are set
 at 150 kHz and at DC. The gain is at least the target's 12.46 dB (4.2 V/V) at
 every corner, lowest at ff_cold, the corner that sets the load. The prediction
-reads the bandwidth 6 to 7 % above the schematic, a difference not yet traced
-to its capacitance, and the layout's junctions and wires take another 12 to
-13 %. The lowest bandwidth, 20.15 MHz at ss_hot, is 34 % above the row, and the
+reads the bandwidth 1 to 2 % above the schematic. It read 6 to 7 % above until
+the predictor counted the pair's gate overlap capacitance (cgso = cgdo from the
+kit's models, which the tables' intrinsic capacitances leave out; *lim_amp*,
+"Predicted against simulated"), and the layout's junctions and wires take
+another 12 to 13 %. The lowest bandwidth, 20.15 MHz at ss_hot, is 34 % above the row, and the
 lowest gain, 12.67 dB at ff_cold, is 0.67 dB above it. The tail node stays at
 least 101 mV above the headroom bound at fs and ss_hot, the corners that design
 review R3 names.

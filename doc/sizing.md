@@ -56,28 +56,32 @@ Figures from a `make proof` run on the tree that this table was committed with.
 
 | sizing | corner | gm/ID | C fF | gain target / pred / sim | pole MHz target / pred / sim | tail uA I_min / pred / sim | I / I_min | targets met |
 |---|---|---|---|---|---|---|---|---|
-| p1 | tt | 20 | 50 | 4.2 / 4.243 / 4.271 | 15 / 17.81 / 17.54 | 1.995 / 2.422 / 2.422 | 1.21 | yes |
-| p2 | tt | 10 | 20 | 2.0 / 2.020 / 2.023 | 50 / 53.55 / 53.39 | 2.556 / 2.785 / 2.785 | 1.09 | yes |
-| p3 | tt | 22 | 100 | 8.0 / 8.082 / 8.124 | 5 / 6.12 / 6.01 | 2.299 / 2.874 / 2.871 | 1.25 | yes |
+| p1 | tt | 20 | 50 | 4.2 / 4.243 / 4.271 | 15 / 17.64 / 17.54 | 2.014 / 2.422 / 2.422 | 1.20 | yes |
+| p2 | tt | 10 | 20 | 2.0 / 2.020 / 2.023 | 50 / 52.93 / 53.39 | 2.586 / 2.785 / 2.785 | 1.08 | yes |
+| p3 | tt | 22 | 100 | 8.0 / 8.082 / 8.124 | 5 / 6.05 / 6.01 | 2.326 / 2.874 / 2.871 | 1.23 | yes |
 | p4 | tt | 15 | 60 | not sized | | | | |
-| p5 | ss_hot | 12 | 30 | 3.0 / 3.031 / 3.015 | 30 / 32.05 / 31.51 | 2.858 / 3.110 / 3.114 | 1.09 | yes |
-| p6 | ss_hot | 18 | 80 | 5.0 / 5.052 / 5.066 | 20 / 22.76 / 22.40 | 5.598 / 6.468 / 6.475 | 1.16 | yes |
-| p7 | ff_cold | 25 | 40 | 4.0 / 4.039 / 4.059 | 8 / 8.65 / 8.54 | 0.662 / 0.730 / 0.729 | 1.10 | yes |
+| p5 | ss_hot | 12 | 30 | 3.0 / 3.031 / 3.014 | 30 / 32.08 / 31.79 | 2.881 / 3.137 / 3.141 | 1.09 | yes |
+| p6 | ss_hot | 18 | 80 | 5.0 / 5.052 / 5.066 | 20 / 22.55 / 22.40 | 5.649 / 6.468 / 6.475 | 1.15 | yes |
+| p7 | ff_cold | 25 | 40 | 4.0 / 4.039 / 4.059 | 8 / 8.55 / 8.54 | 0.669 / 0.730 / 0.729 | 1.09 | yes |
 | p8 | tt | 8 | 25 | not sized | | | | |
-| p9 | fs | 14 | 100 | 2.5 / 2.527 / 2.541 | 25 / 26.63 / 26.83 | 5.626 / 6.136 / 6.136 | 1.09 | yes |
+| p9 | fs | 14 | 100 | 2.5 / 2.527 / 2.540 | 25 / 29.87 / 30.89 | 5.734 / 7.013 / 7.012 | 1.22 | yes |
 
 | sizing | pair | load | input drop | tail |
 |---|---|---|---|---|
 | p1 | 2 x 1 um, L 0.75 um | 25.49 um | 227 mV | 1 x 1 um, L 2 um, gm/ID 10 |
 | p2 | 1 x 1 um, L 3 um | 20.18 um | 207 mV | 5 x 1 um, L 4 um, gm/ID 12 |
 | p3 | 5 x 1 um, L 0.75 um | 39.64 um | 420 mV | 9 x 1 um, L 2 um, gm/ID 18 |
-| p5 | 1 x 1 um, L 1.33 um | 20.08 um | 264 mV | 2 x 1 um, L 2 um, gm/ID 10 |
+| p5 | 1 x 1 um, L 1.32 um | 19.91 um | 264 mV | 2 x 1 um, L 2 um, gm/ID 10 |
 | p6 | 3 x 1 um, L 0.35 um | 11.08 um | 303 mV | 5 x 1 um, L 2 um, gm/ID 10 |
 | p7 | 2 x 1 um, L 1.5 um | 75.72 um | 173 mV | 1 x 1 um, L 2 um, gm/ID 10 |
-| p9 | 7 x 1 um, L 4 um | 8.25 um | 186 mV | 3 x 1 um, L 2 um, gm/ID 10 |
+| p9 | 8 x 1 um, L 4 um | 7.22 um | 186 mV | 3 x 1 um, L 2 um, gm/ID 10 |
 
-Every sized target is met, and every predicted figure is within 1.8 % of
-ngspice. Seven of nine sizings are within the bar on every figure; the
+Every sized target is met, and every predicted figure is within 3.3 % of
+ngspice (p9's pole, read low). Since the predictor counts the gate overlap
+capacitance (*lim_amp*, "Predicted against simulated"), p9 needs eight fingers a
+side where seven met its 25 MHz pole before, and lands at 29.87 MHz predicted
+and 30.89 MHz simulated (26.63 and 26.83 with seven); the others moved by under
+2 %. Seven of nine sizings are within the bar on every figure; the
 specification asks for eight. p4 and p8 are refused, and both stand on the
 pending list as misses (`sizing:p4/...`, `sizing:p8/...`). `make proof` fails
 when a miss is not listed or a listed one no longer misses.
