@@ -217,7 +217,11 @@ and two faults built, ``.ci/run`` on a clean clone of commit 3f714a8 with an
 empty HOME took 6 min 57 s of wall time on an 8-CPU machine, of which the tests
 took 4 min 44 s, most of it one Magic build after another in the layer check's
 cases. ``make test`` on another clean clone of that commit took 7 min 10 s of
-wall time and 9 min 0 s of CPU time (user and system).
+wall time and 9 min 0 s of CPU time (user and system). With lim_amp at
+schematic level (five benches at five corners, 100 + 20 mismatch samples, two
+more faults), ``.ci/run`` on a clean clone of commit 923cce8 with an empty HOME
+took 9 min 50 s of wall time on the same 8-CPU machine; its tests took 6 min 0 s
+and lim_amp's ``signoff run`` about 2 min (its spec check 75 s, its faults 43 s).
 
 .. list-table::
    :header-rows: 1

@@ -730,3 +730,11 @@ bench at fs 85 C did: gminfactor 2 put S4's outputs at 1.56 V common mode).
 | `off.sp` (`off_tt`, `off_ss_hot`, `off_fs_85c`) | zero-VGS current of one finger |
 | `pfet_vth.sp` (`pfet_vth_tt`, `pfet_vth_fs`, `pfet_vth_fs_85c`) | pfet_01v8_lvt VSG and threshold at 0.26 nA, L 2 and 20 um |
 | `signoff sim signoff/lim_amp.toml ac --schematic --corner tt` (and `ss_hot`, `fs`, `ff_cold`, `sf`, `fs --at temp=85`); `... noise --schematic --corner tt` | the ac and noise benches |
+
+## CI time
+
+`.ci/run` on a clean clone of commit 923cce8, with an empty HOME, on this
+machine's 8 CPUs: 9 min 50 s of wall time, of which the tests took 6 min 0 s and
+lim_amp's `signoff run` about 2 min (its spec check, every bench at every corner
+with the mismatch samples, 75 s; its four faults 43 s). The plan's budget is
+under 60 minutes on 2 cores (*Design review*, "CI time budget").
