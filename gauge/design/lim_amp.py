@@ -7,7 +7,6 @@ from gauge import kit
 from gauge.design import stage
 
 BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 # S1 (architecture, section 2): native pair at L 0.9 um, the one candidate with headroom at vdd/2
@@ -53,10 +52,6 @@ BIAS_PFET_FINGERS = 2
 BIAS_RES = "res_xhigh_po_1p41"
 BIAS_RES_W_UM = 1.41
 SOLVE_STEPS = 80
-
-
-def thermal_v(temp_c: float) -> float:
-    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
 
 
 @dataclass(frozen=True)
@@ -450,8 +445,9 @@ VBL_STACK_VSD_V = 0.3           # the stack's whole VSD is about vdd - VBL - its
 def vbl_stack_a(table, bias: BiasSizing, iref_a: float) -> float:
     """The VBL branch's current from the tables: M3's VSG at I_ref, then the stack taken as one
     device of its whole length, read at the table's longest L and scaled by L (ID ~ W / L far from
-    the short-channel region). The ideal series-parallel ratio reads 17 % high against ngspice at
-    tt (the stack's upper units sit at a body bias), this 4 %."""
+    the short-channel region). Against the op at tt (*lim_amp*, "Hand calculations") the ideal
+    series-parallel ratio reads 16 % high (the stack's upper units sit at a body bias), this
+    within 0.1 %."""
     vsg = diode_vgs(table, bias.pfet, iref_a / (bias.pfet_fingers * bias.finger_w_um), bias.pfet_l_um)
     l_max = float(table.axes(bias.pfet)[0][-1])
     id_w = table.lookup(bias.pfet, "id_w", l_um=l_max, vds_v=VBL_STACK_VSD_V, vgs_v=vsg)
