@@ -289,6 +289,28 @@ def run_all(jobs: list[Job], root: Path, workers: int | None = None) -> list[Res
     return [future.result() for future in futures]
 
 
+# a whole line "name = number", as print and meas write a value into a log
+LOG_VALUE_LINE = re.compile(r"^\s*(?P<name>\S+) = (?P<value>\S+)\s*$")
+
+
+def read_log_values(path: Path) -> dict[str, float]:
+    """Every "name = number" line of an ngspice log; a missing log, or such a line whose value is
+    no finite number, raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no log {path}")
+    values: dict[str, float] = {}
+    for line in path.read_text(errors="replace").splitlines():
+        found = LOG_VALUE_LINE.match(line)
+        if found is None:
+            continue
+        number = parse_number(found.group("value"))
+        if number is None:
+            raise SpiceError(f"{path}: unparsed line {line.strip()!r}: the value is not a finite number")
+        values[found.group("name")] = number
+    return values
+
+
 def read_wrdata(path: Path, columns: int) -> np.ndarray:
     """An ngspice wrdata file as an array of rows by `columns`.
 

@@ -250,3 +250,23 @@ wrdata id_vgs.txt -i(vd)
     table = spice.read_wrdata(result.folder / "id_vgs.txt", 2)
     assert table.shape == (25, 2)
     assert np.all(np.diff(table[:, 1]) > 0)
+
+
+def test_log_values_are_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * deck\nNote: gmin stepping\ngain_db = 4.974e+01\nv(xdut.x) = 0.52\n"
+                   "op at 3m with gminfactor 2: a node = out of the rails\n")
+    assert spice.read_log_values(log) == {"gain_db": 49.74, "v(xdut.x)": 0.52}
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "4.9e+01x"])
+def test_a_log_value_that_is_no_finite_number_raises(tmp_path, value):
+    log = tmp_path / "run.log"
+    log.write_text(f"gain_db = {value}\n")
+    with pytest.raises(spice.SpiceError, match="unparsed line"):
+        spice.read_log_values(log)
+
+
+def test_a_missing_log_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no log"):
+        spice.read_log_values(tmp_path / "run.log")

@@ -4,26 +4,16 @@ usage: python hand_numbers.py OUT   (OUT: run.py's output folder)
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
-from gauge import predict, tables
+from gauge import predict, spice, tables
 from gauge.design import lim_amp, s1_candidates, stage
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 F_LO_HZ, F_HI_HZ = 10e3, 3e6            # the noise row's band
 SOURCE_OHM = 1e3
-
-
-def read(log: Path) -> dict:
-    values = {}
-    for line in log.read_text().splitlines():
-        m = re.match(r"^(\w+) = ([-+\d.eE]+)$", line.strip())
-        if m:
-            values[m.group(1)] = float(m.group(2))
-    return values
 
 
 def db(gain: float) -> float:
@@ -35,8 +25,8 @@ def parallel(*ohms: float) -> float:
 
 
 def main(out: Path) -> None:
-    op = read(out / "hand_tt" / "run.log")
-    c_sim_f = read(out / "mim_tt" / "run.log")["c_pf"] * 1e-12
+    op = spice.read_log_values(out / "hand_tt" / "run.log")
+    c_sim_f = spice.read_log_values(out / "mim_tt" / "run.log")["c_pf"] * 1e-12
     table = tables.load("tt")
     corner = stage.corner_of("tt")
     sizing = lim_amp.lim_amp_sizing()
@@ -169,16 +159,16 @@ def main(out: Path) -> None:
     print(f"bodies left out: S1's loads {math.sqrt(loads_v2) * 1e6:.2f} uV, S2's loads {math.sqrt(s2_loads_v2) * 1e6:.2f} uV, "
           f"R_deg {math.sqrt(rdeg_v2) * 1e6:.2f} uV")
     for run in ("noise_split_tt", "noise_split_plain_tt"):
-        total = read(out / run / "run.log")["inoise_total"] * 1e6
+        total = spice.read_log_values(out / run / "run.log")["inoise_total"] * 1e6
         print(f"{run}: {total:.2f} uVrms")
-    kit_total = read(out / "noise_split_tt" / "run.log")["inoise_total"]
+    kit_total = spice.read_log_values(out / "noise_split_tt" / "run.log")["inoise_total"]
     print(f"the kit's total with the three bodies by hand: "
           f"{math.sqrt(kit_total ** 2 + loads_v2 + s2_loads_v2 + rdeg_v2) * 1e6:.2f} uVrms")
 
 
     print("== S1 at the op (both sides: the loop steers the 3 mV input's current between them)")
     for name in ("tt", "fs", "ss_hot"):
-        at = read(out / f"hand_{name}" / "run.log")
+        at = spice.read_log_values(out / f"hand_{name}" / "run.log")
         print(f"{name}: tail node {at['v_tail1'] * 1e3:.0f} mV, VGS1 {at['s1_vgs'] * 1e3:.0f} mV (side a), gm "
               f"{at['s1_gm_us']:.1f} and {at['s1_b_gm_us']:.1f} uS (mean {(at['s1_gm_us'] + at['s1_b_gm_us']) / 2:.1f}), "
               f"gds {at['s1_gds_us']:.2f} and {at['s1_b_gds_us']:.2f} uS (mean {(at['s1_gds_us'] + at['s1_b_gds_us']) / 2:.2f}), "
@@ -189,7 +179,7 @@ def main(out: Path) -> None:
     # a difference m = copy_pc copy_nd - copy_pd of the branch current is an offset m I / gm_int at the
     # integrator's input, held at the output over k (the sign as the loop sets it: negative for m > 0)
     for name in ("tt", "fs", "ss_hot", "ff_cold", "sf", "fs_85c"):
-        at = read(out / f"hand_{name}" / "run.log")
+        at = spice.read_log_values(out / f"hand_{name}" / "run.log")
         m = at["copy_pc"] * at["copy_nd"] - at["copy_pd"]
         out_mv = -m * at["int_b_id_na"] / at["int_a_gm_ns"] / k * 1e3
         gain = 10 ** (at["gain_db"] / 20)

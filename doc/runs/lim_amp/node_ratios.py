@@ -11,6 +11,7 @@ import re
 import sys
 from pathlib import Path
 
+from gauge import spice
 from gauge.design import lim_amp
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -33,15 +34,6 @@ def terminals(cell: str) -> dict:
             found.setdefault(drain, []).append((device, "d", kind))
             found.setdefault(source, []).append((device, "s", kind))
     return found
-
-
-def read(log: Path) -> dict:
-    values = {}
-    for line in log.read_text().splitlines():
-        m = re.match(r"^(\S+) = ([-+\d.eE]+)$", line.strip())
-        if m:
-            values[m.group(1)] = float(m.group(2))
-    return values
 
 
 def node_rows(values: dict) -> list:
@@ -69,7 +61,7 @@ def node_rows(values: dict) -> list:
 def main(out: Path, corners: list) -> None:
     k = lim_amp.loop_sizing().k
     for corner in corners:
-        values = read(out / f"leak_{corner}" / "run.log")
+        values = spice.read_log_values(out / f"leak_{corner}" / "run.log")
         rows = node_rows(values)
         print(f"{corner}: idd {values['idd_ua']:.3f} uA")
         print(f"  {'node':12} {'V':>6} {'branch nA':>9} {'net pA':>7} {'gross pA':>8} {'gross %':>7}")

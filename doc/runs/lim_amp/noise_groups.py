@@ -9,6 +9,8 @@ import re
 import sys
 from pathlib import Path
 
+from gauge import spice
+
 # the first pattern found names a device's group; a kit resistor shows only its heads (rend1, rend2),
 # a plain one (plain_resistors.py) is named r... in place of x...
 GROUPS = (
@@ -22,15 +24,6 @@ DEVICE_TOTAL = re.compile(r"^inoise_total(?:\.m\.\S+\.msky130_fd_pr__\w+|_(?:r\.
 PART = re.compile(r"(_thermal|_1overf|\.(id|1overf|ig[bds]|rb\w\w|rd|rs|rg))$")
 
 
-def read(log: Path) -> dict:
-    found = {}
-    for line in log.read_text().splitlines():
-        m = re.match(r"^(inoise_total\S*) = (\S+)$", line.strip())
-        if m:
-            found[m.group(1)] = float(m.group(2))
-    return found
-
-
 def group_of(name: str) -> str:
     for pattern, label in GROUPS:
         if re.search(pattern, name):
@@ -39,7 +32,7 @@ def group_of(name: str) -> str:
 
 
 def report(out: Path, run: str) -> None:
-    values = read(out / run / "run.log")
+    values = spice.read_log_values(out / run / "run.log")
     total = values.pop("inoise_total")
     groups = {}
     for name, v in values.items():
