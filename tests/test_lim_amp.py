@@ -354,3 +354,12 @@ def test_unknown_cell_fails_clearly(tmp_path):
     assert "unknown cell 'nokit_cell'" in run.stderr
     assert "lim_amp" in run.stderr
     assert not out.exists()
+
+
+def test_a_window_narrower_than_the_corners_spread_is_refused(loaded, monkeypatch):
+    # the corners' predicted f_hp spread over a factor of about 2.7; a window of 140..150 Hz holds
+    # no centring of them, and the sizing must say so rather than return a loop outside it
+    monkeypatch.setattr(lim_amp, "F_HP_WINDOW_HZ", (140.0, 150.0))
+    monkeypatch.setattr(lim_amp, "F_HP_TARGET_HZ", math.sqrt(140.0 * 150.0))
+    with pytest.raises(kit.SizeError, match="wider than its window"):
+        lim_amp.lim_amp_sizing(loaded)
