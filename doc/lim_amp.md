@@ -187,7 +187,7 @@ netlist; they are not shown to hold for another.
   referred to the input.
 - With the ac bench's 3 mV input the loop leaves 30.4 uV at the input at ss_hot
   and 27.4 uV at ff_cold, over the plan's 20 uV budget for the phase rows
-  (pending list, budget:lim_amp/residual_offset; open items below).
+  (pending list, study:residual_offset; open items below).
 - The loop gain depends on what loads X: with ngspice's default gmin (1e-12 S
   on every junction) the ac bench gives 66 dB at tt where gmin 1e-15 S gives
   79.5 dB. The schematic has no junction areas; the layout's will add real
