@@ -40,6 +40,9 @@ foreach gmin_factor 2 3 5
   let lo = -0.05
   let hi = v(vdd) + 0.05
   let inside = (v(outp) gt lo) & (v(outp) lt hi) & (v(outn) gt lo) & (v(outn) lt hi) & (v(xdut.xloop.x) gt lo) & (v(xdut.xloop.x) lt hi) & (v(xdut.vbn) gt lo) & (v(xdut.pg) lt hi)
+  * the chain's inner outputs too: a false op at 279 V on O3N passed the checks above (offset bench, a sample)
+  let inner = (v(xdut.o1p) gt lo) & (v(xdut.o1p) lt hi) & (v(xdut.o1n) gt lo) & (v(xdut.o1n) lt hi) & (v(xdut.o2p) gt lo) & (v(xdut.o2p) lt hi) & (v(xdut.o2n) gt lo) & (v(xdut.o2n) lt hi) & (v(xdut.o3p) gt lo) & (v(xdut.o3p) lt hi) & (v(xdut.o3n) gt lo) & (v(xdut.o3n) lt hi)
+  let inside = inside & inner
   if inside
     set op_ok = 1
     break

@@ -33,8 +33,11 @@ First review
      - row phase_mismatch, 20 samples; the study's per-sample prediction; the
        project's row loop_gain (at least 50 dB, from the 20 uV budget) on the ac
        bench, 76.0..80.5 dB on the schematic
-     - loop gain built; the residual at 3 mV is 30.4 uV at ss_hot, over the
-       budget (pending list); the phase rows come with the phase bench
+     - the DC residual is met: with the X-side cascode's gate on a replica
+       (VCN), the ac bench leaves 1.5..6.7 uV at the input at the five corners
+       (it was 30.4 uV at ss_hot). phase_mismatch is missed: the integrator's
+       own random offset over k sets the samples' phase (*Amplitude to phase*;
+       pending list)
    * - R3
      - an input pair at vdd/2 has no tail headroom at fs and ss_hot
      - the sizing's headroom equation at fs and ss_hot (``gauge/design/stage.py``; ``tests/test_sizing.py`` steps 2 mV either side of its limit); row stage_headroom (tail node at least 226 mV, the tail's 176 mV VDsat plus 50 mV) at all five corners on the extracted lim_stage, in ``signoff run signoff/lim_amp.toml``; S1 comes with lim_amp
@@ -58,12 +61,20 @@ First review
      - row built; the fault comes with the lim_amp layout
    * - R7
      - the phase bench as first written costs 9.4 CPU-hours a run
-     - cosine onset, 2..5 ns steps with cubic interpolation, compared once with a 0.185 ns reference
-     - not built yet: comes with the phase bench
+     - cosine onset; 40 ns steps with 3 ns breakpoints in a window around each
+       edge, zero crossings by cubic interpolation; against a 0.185 ns run of
+       the bench's own measuring runs at tt, 3 and 300 mV, 0.0012 deg at most
+       (``doc/runs/amplitude_phase/reference.py``); a linear RC of known phase,
+       within 0.00002 deg (``rc_check.py``); tolerances in ``tolerance.py``
+     - built; a run takes about 5 min on the schematic, over case 4's 2 min
+       (pending list)
    * - R8
      - each amplitude is measured before the loop settles
-     - each amplitude from the loop's large-signal steady state; row phase_settled
-     - not built yet: comes with the phase bench
+     - each amplitude from the loop's large-signal steady state (a settling run
+       that carries every loop node's state from the amplitude before, a move
+       of V(X) to the steady state that its net change implies, then the
+       measuring run); row phase_settled, drift_deg at most 0.01 deg
+     - built; phase_settled met on the schematic (drift_deg 0.0002..0.0020 deg at the five corners; ``signoff run signoff/lim_amp.toml``)
    * - R9
      - noise densities on the full table grid cost 68 min a corner
      - noise on the sub-grid VSB = 0, VDS = vdd/2 in the same deck, which keeps ngspice's default SPARSE solver (``tests/test_tables.py`` holds the deck to it); the benchmark in *Device tables* gives the sub-grid's time
@@ -87,8 +98,8 @@ the failing multi-finger sizes (``tests/test_kit.py``).
 Second review
 -------------
 
-Each case now has a row in ``signoff/lim_amp.toml`` and stands on the pending
-list until its bench runs.
+Each case has a row in ``signoff/lim_amp.toml``, run by the phase and
+phase_step benches (*Amplitude to phase*).
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +121,9 @@ list until its bench runs.
        voltage over one signal period, not a zero output average. In every
        mismatch sample the bench estimates the phase error left by the search
        from that net change and the search slope.
-     - row phase_residual (phase.residual_deg at most 0.01 deg, 20 samples);
-       not built yet, on the pending list
+     - row phase_residual (phase.residual_deg at most 0.01 deg, 20 samples):
+       the search drives the capacitor's net change over a period to zero
+       (``gauge/phase_bench.py``); residual_deg 0.020..0.126 deg at the corners (the bench's floor, about 0.03 deg) and 0.047..17.4 deg in the 20 samples (``signoff run signoff/lim_amp.toml``; *Amplitude to phase*); missed, on the pending list
    * - 2
      - Every amplitude starts from its own steady state, so no bench steps the
        input. After 300 mV the loop holds about 3.9 mV of input-referred
@@ -126,8 +138,8 @@ list until its bench runs.
        limiting halves the loop gain, and 4.3 time constants take an error of
        0.75 deg to 0.01 deg (4.6 ms); 10 ms leaves a factor of two. The time
        reached goes in the datasheet.
-     - row step_recovery (phase_step.recover_ms at most 10 ms, 20 samples);
-       not built yet, on the pending list
+     - row step_recovery (phase_step.recover_ms at most 10 ms, 20 samples),
+       the phase_step bench: recover_ms 25.8..29.9 ms over the 20 samples, mostly extrapolated: the duty cycle that the integrator's own offset sets at 3 mV cannot be held at 300 mV, so the step leaves 6.8..20.1 deg to recover (``signoff run signoff/lim_amp.toml``; *Amplitude to phase*); missed, on the pending list
    * - 3
      - Both start-up runs have no differential input, so the loop's final
        state equals its starting one and startup reads 1 even for a loop
@@ -150,8 +162,8 @@ list until its bench runs.
      - One phase run takes at most 2 minutes on the extracted netlist (25
        minutes on two cores), and every other CI step gets a share of the
        rest (below).
-     - the phase bench's time, measured when it is built; not built yet, on
-       the pending list under row phase
+     - the phase bench's time: 4.8..5.3 min a run at the corners and 4.8..11.4 min in the samples on the schematic, eight runs at once on 8 CPUs (*Amplitude to phase*, "Time a run"); over the 2 minutes, on the pending
+       list under row phase
 
 Review of what had landed
 -------------------------

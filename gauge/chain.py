@@ -26,6 +26,7 @@ class ChainFigures:
     s1_out_ohm: float
     poles_mhz: tuple[float, ...]
     branches_ua: dict
+    swings_v: tuple[float, ...] = ()    # S1..S4, differential output limit: tail current x load
 
     def row(self) -> str:
         gains = " ".join(f"{20 * math.log10(g):.2f}" for g in self.stage_gains)
@@ -109,10 +110,15 @@ def figures(sizing: lim_amp.LimAmpSizing, tables: dict, corner_name: str,
         "startup_pull": startup_pull_ua(table, bias, corner),
     }
     noise = lim_amp.s1_noise_uvrms(table, s1, corner, tail1_a, lim_amp.next_stage_noise_v2(table, st))
+    # a fully switched pair puts its whole tail into one side: I_tail R_L differential, S4's
+    # R_L in parallel with the sense divider's r_half as in its gain
+    swings = (tail1_a * op["load_ohm"], s2.idd_ua * 1e-6 * s2.load_ohm, s3.idd_ua * 1e-6 * s3.load_ohm,
+              s4.idd_ua * 1e-6 / (1 / s4.load_ohm + 1 / r_half))
     gain = math.prod(gains)
     return ChainFigures(corner=corner_name, gain_db=20 * math.log10(gain), bw_mhz=bandwidth_mhz(poles),
                         idd_ua=sum(branches.values()), f_hp_hz=f_hp, noise_uvrms=noise, iref_ua=iref_ua,
-                        stage_gains=gains, s1_out_ohm=r1, poles_mhz=poles, branches_ua=branches)
+                        stage_gains=gains, s1_out_ohm=r1, poles_mhz=poles, branches_ua=branches,
+                        swings_v=swings)
 
 
 def main(argv=None) -> int:

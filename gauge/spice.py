@@ -75,6 +75,8 @@ class Job:
     deck: str                    # full ngspice deck text (title line first)
     files: dict[str, str] = field(default_factory=dict)   # written into the run folder first
     expect: tuple[str, ...] = ()  # names that must be printed as "name = value"
+    # failure lines (regular expressions) that this run's caller judges by its own check of the result
+    tolerate: tuple[str, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -194,7 +196,9 @@ def is_chatter(line: str) -> bool:
 
 def read_output(job: Job, folder: Path, stdout: str, stderr: str, exit_code: int) -> Result:
     log = folder / LOG_FILE
-    failures = [line.strip() for line in (stderr + "\n" + stdout).splitlines() if is_failure(line)]
+    tolerated = [re.compile(pattern) for pattern in job.tolerate]
+    failures = [line.strip() for line in (stderr + "\n" + stdout).splitlines()
+                if is_failure(line) and not any(pattern.search(line) for pattern in tolerated)]
     if failures:
         more = f" (+{len(failures) - 1} more failure lines)" if len(failures) > 1 else ""
         raise SpiceError(f"{job.name}: ngspice failed: {failures[0]!r}{more}; see {log}")

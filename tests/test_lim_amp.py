@@ -83,6 +83,17 @@ def test_loop_area_either_side_of_its_budget(sizing):
         over.check()
 
 
+def test_cascode_replica_carries_the_mirrors_current(sizing):
+    # a unit copy of a cascode-bias diode carries a VBL unit over casc_bias_units; the mirror carries a
+    # VBL unit over 2 int_tail_units: 2 x 10 / 4 = 5 series units
+    loop = replace(sizing.loop, int_tail_units=10, casc_bias_units=4)
+    assert loop.casc_n_replica_units == 5
+    assert replace(loop, int_tail_units=12, casc_bias_units=4).casc_n_replica_units == 6
+    for tail, diode in ((10, 3), (1, 4)):
+        with pytest.raises(kit.SizeError, match="no whole multiple"):
+            replace(loop, int_tail_units=tail, casc_bias_units=diode).check()
+
+
 def test_sized_loop_is_in_its_budget(sizing):
     assert sizing.loop.check().area_um2() <= lim_amp.LOOP_AREA_BUDGET_UM2
 

@@ -122,6 +122,19 @@ def test_gmin_failure_rescued(tmp_path):
     assert result.values["v(a)"] == pytest.approx(va_v, abs=1e-5)
 
 
+def test_tolerated_line_is_left_to_the_caller(tmp_path):
+    # a warning that a caller judges by its own check of the result (the phase bench's op: rails)
+    deck = ("* tolerated\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+            "echo \"Warning: singular matrix:  check node a\"\nprint v(a)\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="singular matrix"):
+        spice.run(spice.Job("strict", deck), tmp_path)
+    result = spice.run(spice.Job("tolerant", deck, tolerate=(r"singular matrix",)), tmp_path)
+    assert result.values["v(a)"] == pytest.approx(1.0)
+    with pytest.raises(spice.SpiceError, match="no convergence"):
+        spice.run(spice.Job("other", deck.replace("singular matrix:  check node a", "no convergence"),
+                            tolerate=(r"singular matrix",)), tmp_path)
+
+
 @pytest.mark.parametrize("first, second", [(("1k", "3k"), ("3k", "1k")),
                                            (("3k", "1k"), ("1k", "3k"))])
 def test_run_all_keeps_job_order(tmp_path, first, second):

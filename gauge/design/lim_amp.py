@@ -118,6 +118,16 @@ class LoopSizing:
     res_w_um: float = 0.35
 
     @property
+    def casc_n_replica_units(self) -> int:
+        """Series units of the n cascode's replica source: one unit copy of a cascode-bias diode carries a
+        VBL unit over casc_bias_units, the mirror a VBL unit over 2 int_tail_units."""
+        units, rest = divmod(2 * self.int_tail_units, self.casc_bias_units)
+        if rest or units < 1:
+            raise kit.SizeError(f"{self.name}: 2 x {self.int_tail_units} tail units is no whole multiple of "
+                                f"{self.casc_bias_units} cascode-bias units")
+        return units
+
+    @property
     def k(self) -> float:
         ra = stage.xhigh_po_ohm(self.sense_ra_l_um, self.res_w_um)
         rb = stage.xhigh_po_ohm(self.sense_rb_l_um, self.res_w_um)
@@ -141,6 +151,7 @@ class LoopSizing:
         if min(self.int_pair_fingers, self.int_mirror_units, self.int_nmirror_units, self.int_tail_units, self.casc_bias_units, self.cap_mim_m,
                self.fb_fingers, self.fb_tail_units) < 1:
             raise kit.SizeError(f"{self.name}: a device with no fingers")
+        self.casc_n_replica_units
         if self.area_um2() > LOOP_AREA_BUDGET_UM2:
             raise kit.SizeError(f"{self.name}: {self.area_um2():.0f} um2 over the loop's budget of "
                                 f"{LOOP_AREA_BUDGET_UM2:.0f} um2")

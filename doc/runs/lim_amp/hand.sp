@@ -62,11 +62,13 @@ let v_pc = v(xdut.xloop.pc)
 let v_pd = v(xdut.xloop.pd)
 let v_na = v(xdut.xloop.na)
 let v_nd = v(xdut.xloop.nd)
+let v_vcn = v(xdut.xloop.vcn)
+let v_rn = v(xdut.xloop.rn)
 let v_sa = v(xdut.xloop.sa)
 let v_sb = v(xdut.xloop.sb)
 let v_su = v(xdut.xbias.su)
 print idd_ua vout_mv vo1_cm vo2_cm vo3_cm vo4_cm v_tail1 v_tail2 v_tail3
-print v_x v_vbn v_pg v_vbl v_vcp v_pa v_pb v_pc v_pd v_na v_nd v_sa v_sb v_su
+print v_x v_vbn v_pg v_vbl v_vcp v_pa v_pb v_pc v_pd v_na v_nd v_vcn v_rn v_sa v_sb v_su
 
 * every branch from VDD, uA: the tails (S1's and the feedback tails' current flows in S1's loads), the
 * integrator's pair (its tail) and its two mirror outputs, the cascode bias, the reference's two branches

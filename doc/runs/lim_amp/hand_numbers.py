@@ -186,7 +186,7 @@ def main(out: Path) -> None:
         print(f"{name}: vout {at['vout_mv']:+.2f} mV, {at['vout_mv'] / gain * 1e3:+.1f} uV at the input "
               f"({at['gain_db']:.2f} dB); copies PC/PA {at['copy_pc']:.4f}, PD/PB {at['copy_pd']:.4f}, ND/NA "
               f"{at['copy_nd']:.4f}; m {m:+.4f}: {out_mv:+.2f} mV at the output; the nfet mirror's drains: NA "
-              f"{at['v_na'] * 1e3:.0f} mV (the diode's VGS), ND {at['v_nd'] * 1e3:.0f} mV = VBN {at['v_vbn'] * 1e3:.0f} - "
+              f"{at['v_na'] * 1e3:.0f} mV (the diode's VGS; its replica RN {at['v_rn'] * 1e3:.0f} mV), ND {at['v_nd'] * 1e3:.0f} mV = VCN {at['v_vcn'] * 1e3:.0f} - "
               f"{at['casc_n_vgs'] * 1e3:.0f} mV (VGS of xcasc_n, at VDS {at['casc_n_vds'] * 1e3:.0f} mV, VDsat "
               f"{at['casc_n_vdsat'] * 1e3:.0f} mV), ND - NA {(at['v_nd'] - at['v_na']) * 1e3:+.0f} mV")
 

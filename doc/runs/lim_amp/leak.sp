@@ -46,8 +46,8 @@ let idd_ua = -i(vdd) * 1e6
 print idd_ua
 * every device with a drain or source on a loop node (node_ratios.py checks that none is missing), as
 * "PATH.QUANTITY = value": id, the junctions ibd and ibs (< 0 in reverse bias), GIDL and GISL
-set loop_nfets = ( xint_a xint_b xint_tail0 xint_tail1 xint_tail2 xint_tail3 xint_tail4 xint_tail5 xint_tail6 xint_tail7 xint_tail8 xint_tail9 xmirror_na0 xmirror_na1 xmirror_nb0 xmirror_nb1 xcasc_bias_sink xcasc_n )
-set loop_pfets = ( xmirror_pa0 xmirror_pa1 xmirror_pa2 xmirror_pb0 xmirror_pb1 xmirror_pb2 xmirror_pc0 xmirror_pc1 xmirror_pc2 xmirror_pd0 xmirror_pd1 xmirror_pd2 xcasc_bias_a xcasc_bias_b xcasc_pc xcasc_p )
+set loop_nfets = ( xint_a xint_b xint_tail0 xint_tail1 xint_tail2 xint_tail3 xint_tail4 xint_tail5 xint_tail6 xint_tail7 xint_tail8 xint_tail9 xmirror_na0 xmirror_na1 xmirror_nb0 xmirror_nb1 xcasc_bias_sink xcasc_n xrep_casc xrep_m0 xrep_m1 )
+set loop_pfets = ( xmirror_pa0 xmirror_pa1 xmirror_pa2 xmirror_pb0 xmirror_pb1 xmirror_pb2 xmirror_pc0 xmirror_pc1 xmirror_pc2 xmirror_pd0 xmirror_pd1 xmirror_pd2 xcasc_bias_a xcasc_bias_b xcasc_pc xcasc_p xrep_src0 xrep_src1 xrep_src2 xrep_src3 xrep_src4 )
 foreach dev $loop_nfets
   foreach q id ibd ibs igidl igisl gm
     let value = @m.xdut.xloop.{$dev}.msky130_fd_pr__nfet_01v8_lvt[{$q}]
@@ -77,7 +77,7 @@ foreach q igs igd igb igidl igisl
   echo xloop.xfb_a.{$q} = $text
 end
 * the nodes' voltages
-set loop_nodes = ( x pa pb pc pd na nd vcp cb it it1 it2 it3 it4 it5 it6 it7 it8 it9 mirror_pa_1 mirror_pa_2 mirror_pb_1 mirror_pb_2 mirror_pc_1 mirror_pc_2 mirror_pd_1 mirror_pd_2 mirror_na_1 mirror_nb_1 )
+set loop_nodes = ( x pa pb pc pd na nd vcp cb it it1 it2 it3 it4 it5 it6 it7 it8 it9 mirror_pa_1 mirror_pa_2 mirror_pb_1 mirror_pb_2 mirror_pc_1 mirror_pc_2 mirror_pd_1 mirror_pd_2 mirror_na_1 mirror_nb_1 vcn rn rep_src_1 rep_src_2 rep_src_3 rep_src_4 rep_m_1 )
 foreach node $loop_nodes
   let value = v(xdut.xloop.{$node})
   set text = "$&value"

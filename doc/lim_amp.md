@@ -17,8 +17,17 @@ All figures below are from the generated cells as they stood for these runs
 |---|---|
 | s1_stage | nfet_03v3_nvt pair, 26 fingers of 1 x 0.9 um a side; res_xhigh_po_1p41 loads 1.41 x 33.08 um (48.91 kOhm at tt), a 0.35 V drop with the loop's feedback current; nfet_01v8_lvt tail, 8 fingers of 1 x 2 um at VBN |
 | lim_stage | as on the *lim_stage* page: 8 fingers of 1 x 1 um a side, res_xhigh_po 0.35 x 20.24 um loads (149.08 kOhm at tt), a tail of 2 fingers of 1 x 2 um |
-| offset_loop | sense divider k = 0.05 (res_xhigh_po 0.35 um wide, 380, 40, 380 um); integrator nfet pair 2 fingers of 1 x 20 um a side; mirrors as series stacks of 1 x 20 um units (pfet 3 units, nfet 2 units); pfet cascodes of 1 x 2 um at VCP on PC (holding the PA->PC mirror at the VSD of PB->PD) and on X; an nfet cascode of 1 x 2 um at VBN on X (over the output stack, ND), the nfet diode stack's drain on NA; VCP from two pfet diodes of 4 units of 1 x 2 um fed by one VBL unit; tail 10 units of 1 x 2 um in series at VBL; MIM 3 x 30 x 30 um from X to VBN; feedback native pair 1 x 0.9 um, R_deg res_xhigh_po 31.9 um (235.1 kOhm), sized by the tool for f_hp 162 Hz at tt, a tail of 1 x 2 um each side at VBN |
+| offset_loop | sense divider k = 0.05 (res_xhigh_po 0.35 um wide, 380, 40, 380 um); integrator nfet pair 2 fingers of 1 x 20 um a side; mirrors as series stacks of 1 x 20 um units (pfet 3 units, nfet 2 units); pfet cascodes of 1 x 2 um at VCP on PC (holding the PA->PC mirror at the VSD of PB->PD) and on X; an nfet cascode of 1 x 2 um on X (over the output stack, ND) whose gate VCN comes from a replica at the mirror's current (5 pfet units of 1 x 2 um in series at CB into an nfet diode of 1 x 2 um over a copy of the nfet diode stack), so that ND sits at NA, the nfet diode stack's drain; VCP from two pfet diodes of 4 units of 1 x 2 um fed by one VBL unit; tail 10 units of 1 x 2 um in series at VBL; MIM 3 x 30 x 30 um from X to VBN; feedback native pair 1 x 0.9 um, R_deg res_xhigh_po 31.9 um (235.1 kOhm), sized by the tool for f_hp 162 Hz at tt, a tail of 1 x 2 um each side at VBN |
 | lim_bias | beta multiplier, M2 = 4 x M1 (nfet_01v8_lvt 1 x 2 um fingers), 2.862 uA into M1's two fingers at tt (1.431 uA a finger); M3, M4 two fingers each of pfet_01v8_lvt 1 x 4 um; reference resistor res_xhigh_po_1p41 1.41 x 18.11 um (26.80 kOhm at tt); the reference current spreads 6.5 % (1 sigma under mismatch, 60 samples of lim_bias alone at tt: the figure the sizing's comment quotes, from a deck that is not among this page's runs); VBL from 24 pfet units of 1 x 4 um in series into a diode of 10 nfet units of 1 x 2 um; start-up stack of 4 pfets 0.42 x 20 um |
+
+The n cascode's replica gate (VCN; *The offset loop*) came after most of the
+runs on this page. With it the ac bench's figures moved by at most 0.8 % (f_hp
+at ff_cold 192.8 to 194.3 Hz; gain, bandwidth and current by under 0.1 %) and
+its output's DC as "The residual" gives; the benches' table under "Benches,
+rows and faults", "The residual", "Scores and weaknesses" and the first open
+item are from the cells with it, and the other sections keep the runs before it
+(`make lim-amp-hand` rerun with it gives `hand_numbers.txt`, which the first
+open item quotes).
 
 ## The circuit
 
@@ -66,9 +75,9 @@ sources (31.9 um of res_xhigh_po_0p35, 235 kOhm), which steers its two tails
   predicted 87.7..239.7 Hz, simulated 85.0..192.8 Hz (table below).
 - **The range.** The feedback's correction, G_fb times X's swing, must take up
   the 3 mV input offset of the ac bench and S1's own offset times S1's gain.
-  Under mismatch X stayed within 0.41..0.79 V over the offset bench's 100
+  Under mismatch X stayed within 0.41..0.82 V over the offset bench's 100
   samples (`signoff run signoff/lim_amp.toml`, offset bench, vx_v).
-- **The DC gain.** loop_gain_db, 20 log10(A(150 kHz) / A(1 mHz)), is 76.0..80.5
+- **The DC gain.** loop_gain_db, 20 log10(A(150 kHz) / A(1 mHz)), is 76.6..80.2
   dB; the project's row loop_gain asks 50 dB: a loop gain of 300 holds the 3 mV
   input offset plus S1's 3 sigma offset (3 mV) to 20 uV, the residual that
   design review R2 allows the phase rows at 3 mV peak.
@@ -77,6 +86,16 @@ sources (31.9 um of res_xhigh_po_0p35, 235 kOhm), which steers its two tails
   about 0.15 V of its operating point; from VSS X had to climb 0.5..0.7 V at
   the loop's linear rate, which took 24..36 ms against startup_settle's 10 ms.
   A disturbance of VBN reaches both gates of the pair alike.
+- **The residual.** The nfet mirror copies NA's current to ND; with the X-side
+  cascode's gate on VBN, ND sat at VBN less the cascode's VGS, 70..90 mV from NA
+  at ss_hot and ff_cold, and the mirror's 1..2 % error left 7..8.5 mV at the
+  output (30.4 uV at the input at ss_hot, over design review R2's 20 uV; open
+  items below). The cascode's gate VCN now comes from a replica: an nfet diode
+  of the cascode's size over a copy of the nfet diode stack, fed at the
+  mirror's current by a series stack of pfet units at the cascode bias's CB
+  (`LoopSizing.casc_n_replica_units`, 2 x 10 tail units over 4 diode units).
+  ND then sits at NA at every corner, and the ac bench's output is -2.11..+0.39
+  mV: 1.5..6.7 uV at the input (vout_mv over the gain at each corner).
 - **Area.** 4048 um2 by `LoopSizing.area_um2` (the MIMs with 0.5 um round,
   the resistors at a 1.4 um pitch; the small devices are left out), under the
   plan's 5000 um2.
@@ -139,16 +158,17 @@ corner (its `spec/values.csv`). Each cell: predicted / simulated (error).
 Each bench is a plain ngspice deck in `benches/`; signoff runs each on the
 schematic at the five corners (the offset bench with 100 mismatch samples, the
 psrr bench with 20) and holds the figures to the rows as ROW/schematic until
-lim_amp has a layout. From `signoff run signoff/lim_amp.toml` (2 min 6 s on
-this machine's 8 CPUs, faults included):
+lim_amp has a layout. From `signoff run signoff/lim_amp.toml` (its spec check
+28 min on this machine's 8 CPUs with the phase benches of *Amplitude to
+phase*, which take most of it; these five benches about 2 min):
 
 | bench | prints | on the schematic |
 |---|---|---|
-| ac | gain_db, bw_mhz, f_hp_khz, idd_ua, loop_gain_db, vout_mv | gain 47.48..50.02 dB, bandwidth 11.26..14.70 MHz, current 25.03..27.62 uA, f_hp 0.085..0.193 kHz, loop gain 76.0..80.5 dB |
-| offset | vos_mv, vout_mv, gain_db, vx_v | 3 sigma -0.51..+0.47 mV over 100 samples |
-| startup | started, settle_ms, i_start_na, bias_settle_us and each run's settle time | started at every corner; settle 4.35..8.40 ms; start-up device 0.0038 nA at most |
+| ac | gain_db, bw_mhz, f_hp_khz, idd_ua, loop_gain_db, vout_mv | gain 47.49..50.02 dB, bandwidth 11.26..14.70 MHz, current 25.03..27.62 uA, f_hp 0.085..0.194 kHz, loop gain 76.6..80.2 dB |
+| offset | vos_mv, vout_mv, gain_db, vx_v | 3 sigma -0.66..+0.59 mV over 100 samples |
+| startup | started, settle_ms, i_start_na, bias_settle_us and each run's settle time | started at every corner; settle 4.28..8.45 ms; start-up device 0.0038 nA at most |
 | noise | vin_uvrms, vin_src_uvrms, vin_block_uvrms, vin_nv_150k | 31.6..50.5 uVrms (stretch row: 60) |
-| psrr | psrr_db and its two gains | 51.6 dB least over 20 samples (stretch row: 40) |
+| psrr | psrr_db and its two gains | 51.9 dB least over 20 samples (stretch row: 40) |
 
 The start-up bench runs (a) VDD at full value from t = 0 with VBN, VBL at 0 and
 PG at vdd by `.ic`, and (b) VDD ramped in 10 us, each at +3 and -3 mV input.
@@ -173,21 +193,26 @@ nodes, `noopiter` and `gminfactor`, a rails check that retries the op with
 other gmin steps, gmin 1e-15 S (1e-14 S in the start-up bench, where 1e-15
 met the overflow on the no_startup netlist at ff_cold), a rails check on each
 transient that retries with smaller steps, and a damped trapezoidal rule
-(xmu 0.4) in the start-up bench. These settings were found run by run on this
-netlist; they are not shown to hold for another.
+(xmu 0.4) in the start-up bench. The rails check covers the chain's inner
+outputs O1P..O3N as well: with the replica gate in the loop, one offset sample
+found an op with O3N at 279 V, X at 1.175 V and the output at -357 mV that the
+outputs, X, VBN and PG alone let pass (and a transient from it stayed there).
+These settings were found run by run on this netlist; they are not shown to
+hold for another.
 
 ## Scores and weaknesses
 
 - Gain under mismatch is a score, not a row: the offset bench's 100 samples at
-  tt give 45.26..54.15 dB at 150 kHz (1 sigma 2.06 dB), 4 of them under the
-  gain row's 46 dB. The spread follows the reference's current (all stages
-  move together); at ss_hot, 1.5 dB lower, more samples would fall under.
+  tt give 40.27..53.67 dB at 150 kHz (1 sigma 2.32 dB), 10 of them under the
+  gain row's 46 dB (with the cells before the replica gate, whose samples draw
+  other values, 45.26..54.15 dB and 4 under). The spread follows the
+  reference's current (all stages move together); at ss_hot, 1.5 dB lower, more
+  samples would fall under.
 - The output DC that the loop leaves under mismatch is the integrator's offset
-  over k: -126..+104 mV over the 100 samples (1 sigma 45 mV), 0.5 mV at most
-  referred to the input.
-- With the ac bench's 3 mV input the loop leaves 30.4 uV at the input at ss_hot
-  and 27.4 uV at ff_cold, over the plan's 20 uV budget for the phase rows
-  (pending list, study:residual_offset; open items below).
+  over k: -124.8..+106.4 mV over the 100 samples (1 sigma 45 mV), 1.2 mV at
+  most referred to the input. It is what sets the phase under mismatch
+  (*Amplitude to phase*): 0.229 deg of each edge a mV of it once the output is
+  limited.
 - The loop gain depends on what loads X: with ngspice's default gmin (1e-12 S
   on every junction) the ac bench gives 66 dB at tt where gmin 1e-15 S gives
   79.5 dB. The schematic has no junction areas; the layout's will add real
@@ -654,41 +679,23 @@ resistors.
 
 ## Open items seen in these runs
 
-- The op at 3 mV DC input leaves the output at +0.23 mV at tt, +2.82 mV at fs,
-  -7.19 mV at ss_hot, +8.48 mV at ff_cold, -2.71 mV at sf and -8.19 mV at fs
-  85 C (ac bench, vout_mv): 0.7, 8.9, 30.4, 27.4, 10.4 and 25.4 uV at the
-  chain's input. *Design review of the plan*, R2, asks for at most 20 uV
-  residual at the input; ss_hot, ff_cold and fs 85 C exceed it. It is the
-  integrator's own offset over k, not the loop gain's (76.0..80.5 dB over the
-  five corners, 65.7 dB at fs 85 C): X balances when the PB->PD copy of one
-  side's current equals the PA->PC->NA->ND copy of the other's. The pfet
-  mirrors copy alike (0.998..0.999; 1.047 and 1.044 at fs 85 C). The nfet
-  mirror's copy follows its two drains: its diode stack's drain is NA, at the
-  stack's own VGS, and its output's drain is ND = VBN - VGS of the X-side
-  cascode, so the two drains meet only where the two VGS happen to. NA against
-  ND is 311 against 308 (VBN 604 less 296) mV at tt, 340 against 309 at fs,
-  276 against 345 at ss_hot, 353 against 264 at ff_cold, 281 against 304 at sf
-  and 294 against 353 mV at fs 85 C: ND - NA of -3, -31, +69, -90, +24 and +59
-  mV, and the mirror copies 0.9995, 0.9956, 1.0088, 0.9845, 1.0035 and 1.0074.
-  The X-side cascode itself has room at every point (VDS 187..281 mV against a
-  VDsat of 32..50 mV). The difference of the two paths' copies, times the
-  branch current over gm_int and k, gives +0.27, +2.81, -7.11, +8.17, -2.39
-  and -8.52 mV at the output at the same six points (runs `hand_CORNER`,
-  `hand_numbers.txt`). In the runs before these a second nfet cascode at VBN
-  sat over the diode stack; it saturated only at ff_cold (VDS 93 mV; 4..39 mV
-  elsewhere against a VDsat of 41..49 mV) and left the output at -1.73, -0.93,
-  -7.50, -0.29, -3.69 and -8.70 mV at the same six points. Without it ff_cold
-  is back at +8.48 mV and fs at +2.82 mV, and tt moved from -1.73 to +0.23 mV.
-  The fix proposed for the phase step: the X-side nfet cascode's gate from its
-  own bias VCN, two nfet diodes in series at the cascodes' density (as VCP is
-  on the pfet side), so that ND sits at NA. Then
-
-      ND = VCN - VGS_casc = VGS_d1 + (VGS_d2 - VGS_casc)
-
-  The upper diode, at the cascode's density and with its source near ND,
-  cancels the cascode's VGS, body effect included, and ND sits at the lower
-  diode's VGS, which equals NA where that diode runs at the density of the
-  nfet diode stack (2 units of 1 x 20 um in series at the branch current).
+- The residual at 3 mV DC input. Before the replica gate, the op left the
+  output at +0.23 mV at tt, +2.82 mV at fs, -7.19 mV at ss_hot, +8.48 mV at
+  ff_cold, -2.71 mV at sf and -8.19 mV at fs 85 C (ac bench, vout_mv): 0.7,
+  8.9, 30.4, 27.4, 10.4 and 25.4 uV at the chain's input, over design review
+  R2's 20 uV at ss_hot, ff_cold and fs 85 C. X balances when the PB->PD copy of
+  one side's current equals the PA->PC->NA->ND copy of the other's; the pfet
+  mirrors copied alike, and the nfet mirror's output drain ND sat at VBN less
+  the X-side cascode's VGS while its diode's drain NA sat at the diode's VGS:
+  ND - NA was -3, -31, +69, -90, +24 and +59 mV at the six points, and the
+  mirror copied 0.9995 .. 1.0088. With the cascode's gate on the replica VCN
+  (*The offset loop* above), ND - NA is +7, +20, +9, +4 and -4 mV at tt, fs,
+  ss_hot, ff_cold and sf, the nfet mirror copies 0.9993..1.0028, and the output
+  sits at -0.73, -2.11, -1.05, -0.48 and +0.39 mV: 2.4, 6.7, 4.4, 1.6 and 1.5
+  uV at the input (runs `hand_CORNER`, `hand_numbers.txt`). At fs and 85 C, not
+  a corner of the specification, ND - NA is still +69 mV and the pfet mirrors
+  copy 1.047 and 1.044 (their nA branches carry leakage there): -9.28 mV at the
+  output, 28.8 uV at the input, over the 20 uV.
 - Junction leakage exists only once the layout's diffusion areas are in the
   netlist: the schematic's instances have none.
 - The noise bench's figure leaves out every res_xhigh_po body (see "S1's
