@@ -138,8 +138,14 @@ phase_step benches (*Amplitude to phase*).
        limiting halves the loop gain, and 4.3 time constants take an error of
        0.75 deg to 0.01 deg (4.6 ms); 10 ms leaves a factor of two. The time
        reached goes in the datasheet.
-     - row step_recovery (phase_step.recover_ms at most 10 ms, 20 samples),
-       the phase_step bench: recover_ms 25.8..29.9 ms over the 20 samples, mostly extrapolated: the duty cycle that the integrator's own offset sets at 3 mV cannot be held at 300 mV, so the step leaves 6.8..20.1 deg to recover (``signoff run signoff/lim_amp.toml``; *Amplitude to phase*); missed, on the pending list
+     - row step_recovery (phase_step.recover_ms at most 10 ms, 20 samples) and
+       the project's row step_recovery_corners (the same bound at the five
+       corners), the phase_step bench: 25.8..29.9 ms over the samples and
+       23.4..30.1 ms at the corners, nearly all extrapolated. The loop holds the
+       same duty cycle, set by its own offset, at 300 mV, which puts V(X) about
+       20 mV from its place at 3 mV; the step leaves 3.9..21.1 deg to recover
+       (*Amplitude to phase*, "The phase_step bench"); missed, on the pending
+       list
    * - 3
      - Both start-up runs have no differential input, so the loop's final
        state equals its starting one and startup reads 1 even for a loop

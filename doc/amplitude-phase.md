@@ -29,7 +29,7 @@ On the schematic (`signoff run signoff/lim_amp.toml`, this page's run):
 | phase_one_code (stretch) | 0.146..0.177 deg at the corners | missed: the stage delays' fall above 50 mV |
 | phase_settled | drift_deg 0.0002..0.0020 deg at the corners | met |
 | phase_residual | 0.020..0.126 deg at the corners, 0.047..17.4 deg in the samples | missed: the bench's floor at the corners, the loop's range in the samples |
-| step_recovery | 25.8..29.9 ms over 20 samples, 25.5..29.6 ms of it extrapolated | missed: the integrator's own offset |
+| step_recovery (and step_recovery_corners) | 25.8..29.9 ms over 20 samples and 23.4..30.1 ms at the corners, nearly all extrapolated | missed: the integrator's own offset, at the corners too |
 | time of a phase run (second review, case 4) | 4.8..5.3 min at the corners, 4.8..11.4 min in the samples | over 2 min |
 
 All of these stand on the pending list with these figures.
@@ -149,15 +149,35 @@ that is. The edges at 3 mV are slow enough for the 40 ns steps without windows
 (0.0005 deg at 20 ns and 0.007 deg at 50 ns against 0.185 ns, in the scratch
 runs of "Resolution").
 
-From this page's run (`measured.txt`, "phase_step"): in every one of the 20
-samples the rising edge stood 6.8..20.1 deg off its steady state at 3 mV just
-after the step, and 6.8..19.1 deg off at the run's end, 40 periods later;
-recover_ms is 25.8..29.9 ms, of which 25.5..29.6 ms is the extrapolation. The
-error is the one that the loop's own offset leaves at 300 mV (next section):
-there the loop cannot hold the duty cycle that it holds at 3 mV, so after the
-step it must move V(X) by the whole difference, at the rate of its small-signal
-mode at 3 mV (dg/dx -1.7e-3 a period, about 4 ms). The corners are not run:
-the row names 20 samples.
+The row step_recovery names 20 samples at tt; the project's row
+step_recovery_corners holds the same bound at the five corners. From this
+page's run (`measured.txt`, "phase_step"; the corners from `signoff sim
+signoff/lim_amp.toml phase_step --schematic --samples 0` on the same cells):
+
+| where | edge off its steady state just after the step | at the run's end | recover_ms (of it extrapolated) |
+|---|---|---|---|
+| tt | 18.5 deg | 17.5 deg | 29.5 (29.3) ms |
+| ss_hot | 15.0 | 14.3 | 28.7 (28.5) |
+| ff_cold | 21.1 | 20.0 | 30.1 (29.8) |
+| sf | 3.9 | 3.7 | 23.4 (23.2) |
+| fs | 18.2 | 17.3 | 29.5 (29.2) |
+| 20 samples | 6.8..20.1 | 6.8..19.1 | 25.8..29.9 (25.5..29.6) |
+
+Every one misses the 10 ms, the corners as well as the samples, and the cause
+is the loop's own offset again (term 4), small as it is at the corners. The
+loop holds the output's average at Vo at every amplitude, so it holds the same
+duty cycle, the split of "Measured against predicted": at 300 mV that asks an
+input-referred correction a hundred times the one at 3 mV, A sin(split). At tt
+the split of 0.17 deg asks 0.87 mV at 300 mV against 0.011 mV at 3 mV, and X,
+whose 1 mV is 0.044 mV at the input, has to sit about 20 mV lower; the search
+moved it 20 mV at 300 mV (its clamp) and the phase bench found the state
+settled there (residual 0.022 deg). After the step that 20 mV is 17 deg at 3 mV
+(839 deg/V), and it decays with the loop's mode at 3 mV, -1.7e-3 a period, 3.9
+ms: from 18.5 deg to 0.01 deg is 7.5 time constants, 29 ms. sf, whose Vo is the
+smallest (+0.39 mV), is left with 3.9 deg. The step's error scales with Vo and
+with the amplitude before the step; to recover in 10 ms from 300 mV the error
+must start under 0.13 deg, V(X) within 0.15 mV of its place at 3 mV, which asks
+Vo of a few uV at the output.
 
 ## The hand model
 
@@ -301,8 +321,8 @@ same Vo would need an input offset of A sin(90 Vo / V_sw,out), 103 mV in sample
 split stays at -1.7..+1.5 deg, while the search's residual there is up to 17
 deg: the steady state that g points to lies beyond the loop's
 reach. var_deg is then the split's fall from 3 to 300 mV, 0.13..18.9 deg, 17 of
-20 samples over the 1 deg row; phase_residual and step_recovery miss for the
-same reason.
+20 samples over the 1 deg row; phase_residual misses for the same reason, and
+step_recovery (above) as well.
 
 The term that dominates phase_mismatch is therefore the integrator's own
 offset referred to the output, Vo. For var_deg under 1 deg in every sample,
@@ -361,8 +381,8 @@ takes today's cells, with the replica gate below).
 ## Open items
 
 - phase_mismatch, phase_residual and step_recovery are missed on the schematic
-  by the integrator's own offset over k (above); the loop needs another kind of
-  integrator, not another size of this one.
+  by the integrator's own offset over k (above), step_recovery at every corner
+  too; the loop needs another kind of integrator, not another size of this one.
 - phase_residual is missed at the corners too, 0.020..0.126 deg: the bench
   resolves the capacitor's net change to about 0.06 uV a period at reltol 1e-4
   and 40 ns (`tolerance.txt`), which is 0.03 deg of the steady state at any
@@ -396,7 +416,8 @@ takes today's cells, with the replica gate below).
 
 | run | what it does |
 |---|---|
-| `signoff run signoff/lim_amp.toml` | every bench at every corner and sample, the figures of this page |
+| `signoff run signoff/lim_amp.toml` | every bench at every corner and sample, the figures of this page (before the row step_recovery_corners) |
+| `signoff sim signoff/lim_amp.toml phase_step --schematic --samples 0` | the phase_step bench at the five corners, the same cells |
 | `python doc/runs/amplitude_phase/summarize.py build/signoff/lim_amp/spec` | `measured.txt` and `img/amplitude_phase.png` from that run |
 | `python doc/runs/amplitude_phase/predict_curve.py` | the hand model's curve at each corner (`predict_curve.txt`) |
 | `python doc/runs/amplitude_phase/rc_check.py` | the linear RC of known phase (`rc_check.txt`) |
