@@ -23,7 +23,7 @@ First review
      - the offset loop as budgeted cannot be built; it needs an integrating loop, f_hp <= 300 Hz
      - an integrating loop (gm-C integrator behind a 0.05 divider, degenerated
        feedback pair into S1's outputs) sized from the f_hp window by the tool;
-       the ac bench's f_hp_khz and the row loop_hp, 0.085..0.193 kHz at the five
+       the ac bench's f_hp_khz and the row loop_hp, 0.085..0.194 kHz at the five
        corners on the schematic (``signoff run signoff/lim_amp.toml``); the
        loop's area 4048 um2 (``tests/test_lim_amp.py``: just over the budget
        raises); leakage at 85 C in *lim_amp* (``make lim-amp-hand``)
@@ -32,7 +32,7 @@ First review
      - a residual input offset moves the edge by asin(Vr / 3 mV); size the loop from phase_mismatch
      - row phase_mismatch, 20 samples; the study's per-sample prediction; the
        project's row loop_gain (at least 50 dB, from the 20 uV budget) on the ac
-       bench, 76.0..80.5 dB on the schematic
+       bench, 76.6..80.2 dB on the schematic
      - the DC residual is met: with the X-side cascode's gate on a replica
        (VCN), the ac bench leaves 1.5..6.7 uV at the input at the five corners
        (it was 30.4 uV at ss_hot). phase_mismatch is missed: the integrator's
@@ -168,7 +168,7 @@ phase_step benches (*Amplitude to phase*).
      - One phase run takes at most 2 minutes on the extracted netlist (25
        minutes on two cores), and every other CI step gets a share of the
        rest (below).
-     - the phase bench's time: 4.8..5.3 min a run at the corners and 4.8..11.4 min in the samples on the schematic, eight runs at once on 8 CPUs (*Amplitude to phase*, "Time a run"); over the 2 minutes, on the pending
+     - the phase bench's time: 4.5..4.9 min a run at the corners and 4.6..11.3 min in the samples on the schematic, eight runs at once on 8 CPUs (*Amplitude to phase*, "Time a run"); over the 2 minutes, on the pending
        list under row phase
 
 Review of what had landed
@@ -240,6 +240,12 @@ schematic level (five benches at five corners, 100 + 20 mismatch samples, two
 more faults), ``.ci/run`` on a clean clone of commit 923cce8 with an empty HOME
 took 9 min 50 s of wall time on the same 8-CPU machine; its tests took 6 min 0 s
 and lim_amp's ``signoff run`` about 2 min (its spec check 75 s, its faults 43 s).
+With the phase and phase_step benches (25 runs each), ``.ci/run`` on a clean clone
+of commit b5cc0a6 with an empty HOME took 36 min 3 s of wall time and 227 min of
+CPU time (user and system) on the same machine: its tests 5 min 49 s, lim_amp's
+spec check 27 min 22 s, its faults 49 s. On two cores that CPU time is about 114
+min, over the 60 min: the phase bench takes about 4.5..11 min a run against the
+2 min of its share (pending list, row phase).
 
 .. list-table::
    :header-rows: 1

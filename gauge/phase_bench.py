@@ -166,7 +166,7 @@ def value_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
 
 
 def residual_deg(g: float, g_slope: float, phase_slope: float) -> float:
-    """|g / (dg/dx0)| |d phase / dx0|: the phase error of the start value the search ended on."""
+    """|g / (dg/dx)| |d phase / dx|: the phase error of the state measured, g its net change over a period."""
     finite(g, g_slope, phase_slope)
     if g_slope == 0:
         raise BenchError("the search's slope of g is zero")
@@ -245,9 +245,8 @@ def edges_resolved(setting: "Setting", wave: "Wave", delay_s: dict) -> bool:
     if not setting.breakpoint_step_s:
         return True
     try:
-        if setting.breakpoint_step_s:
-            windows_hold(crossings(wave.t, wave.vd, True), "rise", delay_s)
-            windows_hold(crossings(wave.t, wave.vd, False), "fall", delay_s)
+        windows_hold(crossings(wave.t, wave.vd, True), "rise", delay_s)
+        windows_hold(crossings(wave.t, wave.vd, False), "fall", delay_s)
     except BenchError:
         return False
     return True
@@ -333,10 +332,6 @@ def transient(setting: Setting, name: str, *, amp_v: float, x0: float, slow: dic
         raise BenchError(f"{name}: the transient ended at {t[-1]:.9e} s, not {periods * PERIOD_S:.9e} s")
     nodes = {node: data[:, 3 + i] for i, node in enumerate(save_nodes)}
     return Wave(t, data[:, 1], data[:, 2], nodes)
-
-
-def net_change(wave: Wave) -> float:
-    return value_at(wave.t, wave.vx, 2 * PERIOD_S) - value_at(wave.t, wave.vx, PERIOD_S)
 
 
 @dataclass

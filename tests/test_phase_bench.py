@@ -1,6 +1,7 @@
 """phase_bench's waveform measures, edge windows and search steps, on synthetic records (no simulator)."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -281,3 +282,57 @@ def test_edges_resolved_only_judges_runs_with_windows():
     assert not pb.edges_resolved(with_windows, wave, far)
     without = pb.Setting(None, None, 1.2, None, breakpoint_step_s=None)
     assert pb.edges_resolved(without, wave, far)
+
+
+# ---- a transient off the rails is run again with other gmin steps
+
+class FakeRuns:
+    """Stands in for ngspice: each call returns the next record, or raises the next error."""
+
+    def __init__(self, outcomes):
+        self.outcomes = list(outcomes)
+        self.decks = []
+
+    def run_deck(self, setting, name, deck, tolerate=()):
+        self.decks.append(deck)
+        outcome = self.outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        self.data = outcome
+        return type("Result", (), {"folder": Path(".")})()
+
+    def read_wrdata(self, path, columns):
+        return self.data
+
+
+def record(peak_v, periods=1):
+    t = np.linspace(0, periods * T, 101)
+    return np.column_stack([t, peak_v * np.cos(2 * math.pi * t / T), np.zeros_like(t)])
+
+
+@pytest.mark.parametrize("first", [record(1.0e3), BenchError("Timestep too small")])
+def test_transient_off_the_rails_runs_again(monkeypatch, first):
+    fake = FakeRuns([first, record(0.4)])
+    monkeypatch.setattr(pb, "run_deck", fake.run_deck)
+    monkeypatch.setattr(pb.spice, "read_wrdata", fake.read_wrdata)
+    setting = pb.Setting(Path("h.spice"), Path("c.spice"), 1.2, Path("."))
+    wave = pb.transient(setting, "t", amp_v=3e-3, x0=0.5, slow={}, periods=1, delay_s=DELAY_S)
+    assert np.max(wave.vd) == pytest.approx(0.4)
+    assert "gminfactor=3" in fake.decks[1] and "gminfactor=3" not in fake.decks[0]
+
+
+def test_transient_just_over_the_rails_on_every_try_fails(monkeypatch):
+    over = 1.2 + pb.RAIL_MARGIN_V + 1e-3
+    fake = FakeRuns([record(over)] * len(pb.RETRY_OPTIONS))
+    monkeypatch.setattr(pb, "run_deck", fake.run_deck)
+    monkeypatch.setattr(pb.spice, "read_wrdata", fake.read_wrdata)
+    setting = pb.Setting(Path("h.spice"), Path("c.spice"), 1.2, Path("."))
+    with pytest.raises(BenchError, match="no run on the rails"):
+        pb.transient(setting, "t", amp_v=3e-3, x0=0.5, slow={}, periods=1, delay_s=DELAY_S)
+    # just inside the margin is taken at once
+    inside = 1.2 + pb.RAIL_MARGIN_V - 1e-3
+    fake = FakeRuns([record(inside)])
+    monkeypatch.setattr(pb, "run_deck", fake.run_deck)
+    monkeypatch.setattr(pb.spice, "read_wrdata", fake.read_wrdata)
+    assert np.max(pb.transient(setting, "t", amp_v=3e-3, x0=0.5, slow={}, periods=1, delay_s=DELAY_S).vd) \
+        == pytest.approx(inside)

@@ -20,7 +20,9 @@ The rows (specification and the project's own, `signoff/lim_amp.toml`):
 | phase_residual | phase.residual_deg: the phase error that the steady-state search leaves, in every sample (second review, case 1) | 0.01 deg |
 | step_recovery | phase_step.recover_ms after a step from 300 to 3 mV, 20 samples (second review, case 2) | 10 ms |
 
-On the schematic (`signoff run signoff/lim_amp.toml`, this page's run):
+On the schematic (`signoff run signoff/lim_amp.toml` in `.ci/run` on a clean clone
+of commit b5cc0a6, this page's run; an earlier run of the same cells, before the
+row step_recovery_corners, gave the same figures):
 
 | row | on the schematic | state |
 |---|---|---|
@@ -30,7 +32,7 @@ On the schematic (`signoff run signoff/lim_amp.toml`, this page's run):
 | phase_settled | drift_deg 0.0002..0.0020 deg at the corners | met |
 | phase_residual | 0.020..0.126 deg at the corners, 0.047..17.4 deg in the samples | missed: the bench's floor at the corners, the loop's range in the samples |
 | step_recovery (and step_recovery_corners) | 25.8..29.9 ms over 20 samples and 23.4..30.1 ms at the corners, nearly all extrapolated | missed: the integrator's own offset, at the corners too |
-| time of a phase run (second review, case 4) | 4.8..5.3 min at the corners, 4.8..11.4 min in the samples | over 2 min |
+| time of a phase run (second review, case 4) | 4.5..4.9 min at the corners, 4.6..11.3 min in the samples | over 2 min |
 
 All of these stand on the pending list with these figures.
 
@@ -121,14 +123,16 @@ The bench must resolve 0.01 deg, 0.185 ns at 150 kHz.
 ### Time a run (second review, case 4)
 
 From this page's run, on this machine's 8 CPUs with signoff running eight runs
-at once (one thread each): a phase run took 291..316 s at the corners (19
+at once (one thread each): a phase run took 269..295 s at the corners (19
 ngspice runs: the op, then a settling and a measuring run at each of nine
-amplitudes) and 285..685 s in the samples (up to 26 runs: a measuring run whose
+amplitudes) and 278..676 s in the samples (up to 26 runs: a measuring run whose
 edges left their windows after the move runs again). That is over the 2 minutes
 that the second review's case 4 gives a run on the extracted netlist, which will
-be larger; a phase_step run took 59..86 s. The phase bench's 25 runs and
-phase_step's 20 took the spec check to 28 min (1668 s) on 8 CPUs, where it took
-75 s before. What costs is the loop: every amplitude needs 41 periods of
+be larger; a phase_step run took 59..74 s. The phase bench's 25 runs and
+phase_step's 25 took lim_amp's spec check to 27 min (1642 s) on 8 CPUs, where it
+took 75 s before, and the whole of `.ci/run` to 36 min of wall time and 227 min
+of CPU time: about 114 min on two cores, over the 60 min of the CI budget
+(*Design review*, "CI time budget"). What costs is the loop: every amplitude needs 41 periods of
 transient at 3 ns resolution around the edges, because the integrator's nA nodes
 take some 20 periods to follow a new amplitude; a faster integrator (its mirror
 nodes' time constants, 0.1 ms, are set by 1 x 20 um gates at 0.25 nA) would
@@ -151,8 +155,7 @@ runs of "Resolution").
 
 The row step_recovery names 20 samples at tt; the project's row
 step_recovery_corners holds the same bound at the five corners. From this
-page's run (`measured.txt`, "phase_step"; the corners from `signoff sim
-signoff/lim_amp.toml phase_step --schematic --samples 0` on the same cells):
+page's run (`measured.txt`, "phase_step"):
 
 | where | edge off its steady state just after the step | at the run's end | recover_ms (of it extrapolated) |
 |---|---|---|---|
@@ -416,8 +419,7 @@ takes today's cells, with the replica gate below).
 
 | run | what it does |
 |---|---|
-| `signoff run signoff/lim_amp.toml` | every bench at every corner and sample, the figures of this page (before the row step_recovery_corners) |
-| `signoff sim signoff/lim_amp.toml phase_step --schematic --samples 0` | the phase_step bench at the five corners, the same cells |
+| `signoff run signoff/lim_amp.toml` (in `.ci/run`, commit b5cc0a6) | every bench at every corner and sample, the figures of this page |
 | `python doc/runs/amplitude_phase/summarize.py build/signoff/lim_amp/spec` | `measured.txt` and `img/amplitude_phase.png` from that run |
 | `python doc/runs/amplitude_phase/predict_curve.py` | the hand model's curve at each corner (`predict_curve.txt`) |
 | `python doc/runs/amplitude_phase/rc_check.py` | the linear RC of known phase (`rc_check.txt`) |

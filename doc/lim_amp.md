@@ -159,7 +159,7 @@ Each bench is a plain ngspice deck in `benches/`; signoff runs each on the
 schematic at the five corners (the offset bench with 100 mismatch samples, the
 psrr bench with 20) and holds the figures to the rows as ROW/schematic until
 lim_amp has a layout. From `signoff run signoff/lim_amp.toml` (its spec check
-28 min on this machine's 8 CPUs with the phase benches of *Amplitude to
+27 min on this machine's 8 CPUs with the phase benches of *Amplitude to
 phase*, which take most of it; these five benches about 2 min):
 
 | bench | prints | on the schematic |
@@ -727,7 +727,7 @@ bench at fs 85 C did: gminfactor 2 put S4's outputs at 1.56 V common mode).
 | run | what it does |
 |---|---|
 | `s1_candidates.py` (`s1_candidates.txt`) | S1 candidates from `build/tables`, `gauge.design.s1_candidates` with S1's generated tail, loads and feedback current (the module alone, `python -m gauge.design.s1_candidates`, prints the same from its basis) |
-| `hand.sp` at tt, fs, ss_hot, ff_cold, sf, fs_85c (`hand_CORNER`) | the ac bench's circuit: op with every branch current, S1 and loop values, the mirrors' copies and the nfet mirror's drains (NA, ND = VBN - VGS of the X-side cascode), stage gains at 150 kHz |
+| `hand.sp` at tt, fs, ss_hot, ff_cold, sf, fs_85c (`hand_CORNER`) | the ac bench's circuit: op with every branch current, S1 and loop values, the mirrors' copies and the nfet mirror's drains (NA, and ND = VCN - VGS of the X-side cascode, with the replica's RN), stage gains at 150 kHz |
 | `hand_numbers.py` (`hand_numbers.txt`) | the hand arithmetic of "Hand calculations", the S1 op table, the output's DC against the mirrors' copies |
 | `noise_split.sp` (`noise_split_tt`, `noise_split_plain_tt`), `noise_groups.py` (`noise_groups.txt`) | `.noise` in the noise bench's conditions with ngspice's per-device totals, grouped; on the cells and on the copy with plain resistors (`plain_resistors.py`) |
 | `res_noise.sp` (`res_noise_tt`) | noise of S1's and S2's res_xhigh_po against plain resistors of their value |
@@ -743,5 +743,8 @@ bench at fs 85 C did: gminfactor 2 put S4's outputs at 1.56 V common mode).
 `.ci/run` on a clean clone of commit 923cce8, with an empty HOME, on this
 machine's 8 CPUs: 9 min 50 s of wall time, of which the tests took 6 min 0 s and
 lim_amp's `signoff run` about 2 min (its spec check, every bench at every corner
-with the mismatch samples, 75 s; its four faults 43 s). The plan's budget is
-under 60 minutes on 2 cores (*Design review*, "CI time budget").
+with the mismatch samples, 75 s; its four faults 43 s). With the phase benches
+(*Amplitude to phase*), on a clean clone of commit b5cc0a6: 36 min 3 s of wall
+time and 227 min of CPU time, lim_amp's spec check 27 min 22 s. The plan's budget
+is under 60 minutes on 2 cores (*Design review*, "CI time budget"); the phase
+bench's time is on the pending list.
