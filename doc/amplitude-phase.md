@@ -309,7 +309,10 @@ at every corner; the stretch row phase_one_code (0.088 deg) does not, and the
 term that dominates is the stage delays' fall above 50 mV. It scales with tau,
 so stage poles twice as high would halve it (about 0.06 deg); for S2..S4 that
 is twice their tail current at the same swing, about 8 uA more of the 60 uA
-row, and a new lim_stage layout. That change is not taken in this step.
+row, and a new lim_stage layout. With the split's 0.02..0.05 deg at 3 mV left as
+it is, that gives about 0.08..0.11 deg, still over 0.088 deg at most corners, so
+the change is not taken here; with the split cut too (the loop's offset, below)
+it would be.
 
 **Under mismatch** the split is no longer small. Each sample's loop holds the
 output's DC at its own Vo, the integrator's offset over k: -55.7..+86.9 mV over
