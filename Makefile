@@ -13,7 +13,7 @@ export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every generated schematic; the cells with a layout so far
 CELLS = lim_stage s1_stage offset_loop lim_bias lim_amp
-LAYOUT_CELLS = lim_stage
+LAYOUT_CELLS = lim_stage s1_stage offset_loop lim_bias lim_amp
 
 .PHONY: all venv netlists schematics layout tables views check-layout check-op predict proof signoff test
 
@@ -64,6 +64,9 @@ build/gds/%.gds: build/layout/%.tcl layout/build.tcl
 	CELL=$* TCL=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/mag/$*.magic.log 2>&1 \
 		|| { tail -30 build/mag/$*.magic.log; rm -f $@ build/mag/$*.mag; exit 1; }
 	test -s $@ && test -s build/mag/$*.mag
+
+# lim_amp's top cell places its parts' built views (build/mag)
+build/gds/lim_amp.gds: build/gds/lim_stage.gds build/gds/s1_stage.gds build/gds/offset_loop.gds build/gds/lim_bias.gds
 
 # lim_amp's predicted figures at every corner (the document compares them with the benches)
 predict: tables | $(VENV_STAMP)

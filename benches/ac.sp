@@ -47,6 +47,11 @@ foreach gmin_factor 2 3 5
   end
   echo "op with gminfactor $gmin_factor: a watched node lies outside the rails"
 end
+* ngspice only warns of a .nodeset on a node that is not there, and runs on without it: reading the .nodeset's
+* nodes that the guard above does not read makes a missing one (a net renamed in an extracted netlist) void the run.
+* Not the sense divider's SPD and SND: under a layout fault only nets labelled in lim_amp's top cell keep their
+* names, and this bench must still run there
+let nodeset_nodes = v(xdut.vbl)
 let idd = -i(vdd) * 1e6
 set idd_v = "$&idd"
 let vout = (v(outp) - v(outn)) * 1e3

@@ -49,6 +49,9 @@ foreach gmin_factor 2 3 5
   end
   echo "op with gminfactor $gmin_factor: a watched node lies outside the rails"
 end
+* ngspice only warns of a .nodeset on a node that is not there, and runs on without it: reading the .nodeset's
+* nodes that the guard above does not read makes a missing one (a net renamed in an extracted netlist) void the run
+let nodeset_nodes = v(xdut.xloop.spd) + v(xdut.xloop.snd) + v(xdut.vbl)
 let tk = v(tc) + 273.15
 set tk_v = "$&tk"
 

@@ -22,6 +22,11 @@ cloadn outn 0 20f
 * the kit's poly resistors have non-physical solutions at kV (unbounded voltage coefficient), which a direct Newton
 * step from the default start can reach through the loop's sense divider: start gmin stepping near the op instead
 .options noopiter gminfactor=2
+* KLU: on the extracted netlist the default sparse solver's dynamic gmin stepping overflowed a resistor's voltage
+* coefficient ('out of range for ^', an ngspice error that voids the run) in one sample of 100 at tt; with KLU that
+* sample and 14 others that were tried gave the same vos_mv to 6 digits and no error (a source-stepping first try,
+* tried as well, overflowed in 15 samples)
+.options klu
 .nodeset v(outp)={vdd-0.2} v(outn)={vdd-0.2} v(xdut.xloop.spd)={vdd-0.2} v(xdut.xloop.snd)={vdd-0.2}
 + v(xdut.xloop.x)=0.4 v(xdut.o1p)={vdd-0.3} v(xdut.o1n)={vdd-0.3} v(xdut.vbn)=0.6 v(xdut.pg)={vdd-0.78} v(xdut.vbl)=0.33
 
@@ -45,6 +50,9 @@ foreach gmin_factor 2 3 5
   end
   echo "op with gminfactor $gmin_factor: a watched node lies outside the rails"
 end
+* ngspice only warns of a .nodeset on a node that is not there, and runs on without it: reading the .nodeset's
+* nodes that the guard above does not read makes a missing one (a net renamed in an extracted netlist) void the run
+let nodeset_nodes = v(xdut.xloop.spd) + v(xdut.xloop.snd) + v(xdut.vbl)
 let vout = (v(outp) - v(outn)) * 1e3
 set vout_v = "$&vout"
 * the loop's integrator node: near a rail (0 or vdd) the loop has run out of range and no longer cancels

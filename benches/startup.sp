@@ -6,8 +6,9 @@
 * latches in overload fails here (second review, case 3). started = 1 when, in all four runs, every watched node
 * ends within its tolerance of the op and the bias nodes were there within 20 us; settle_ms is the latest time, over the four runs, after which every watched
 * node stays within its tolerance; bias_settle_us is the same for the bias nodes alone; i_start_na is the start-up
-* device's current at the end, the largest of the four. Without its start-up device this reference still leaves
-* the zero-current state on leakage, late: bias_settle_us shows that where the loop's slower settling hides it.
+* device's current at the end, the largest of the four, read on a bench-side copy of it (below). Without its start-up
+* device this reference still leaves the zero-current state on leakage, late: bias_settle_us shows that where the
+* loop's slower settling hides it.
 
 .param vid_dc = 3m
 * ramp_on = 0: run a, and the op; ramp_on = 1: run b
@@ -42,6 +43,17 @@ rsn sn inn 1k
 * the PDC edge detector's input on each side
 cloadp outp 0 20f
 cloadn outn 0 20f
+
+* i_start_na: a copy of the start-up device xstart (cells/lim_bias.spice: drain PG, gate SU, source and body VSS;
+* nfet_01v8_lvt, w 1 l 1) whose drain and gate follow V(xdut.pg) and V(xdut.xbias.su) through ideal
+* voltage-controlled sources, source and body on VSS (ground here): same model, size and corner at the same VGS and
+* VDS, so the same drain current, I_D = f(V(SU), V(PG)), and nothing loaded. xstart's own probe,
+* @m.xdut.xbias.xstart.m...[id], names a schematic device, and the extracted netlist renumbers devices; signoff maps
+* the two node names onto it instead (xdut.xbias.su becomes xdut.xbias_su). The copy draws its own mismatch in a
+* sample; with the start-up device removed (the no_startup fault) it reads the current that the device would carry.
+estart_d start_d 0 xdut.pg 0 1
+estart_g start_g 0 xdut.xbias.su 0 1
+xstart_copy start_d start_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 m=1
 
 * run a: the zero-current state, PG at the supply; run b: PG at 0 with the supply, the state every node starts in.
 * The loop's capacitor X starts discharged in both: with the bias off nothing defines X, and left free its start
@@ -89,7 +101,6 @@ set bias_settle_v = 0
 set started_v = 1
 set i_start_v = 0
 set op_ok = 1
-set have_start = 1
 
 foreach vin 3m -3m
   if $vin = 3m
@@ -100,7 +111,6 @@ foreach vin 3m -3m
   alterparam vid_dc = $vin
   alterparam ramp_on = 0
   reset
-  save all @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8_lvt[id]
   * A false op shows as a node outside the rails: the op is tried again with other gmin steps (the ac points
   * below keep the option that found it), three tries at most, and with none on the rails no figure is printed.
   set op_here = 0
@@ -119,14 +129,11 @@ foreach vin 3m -3m
     end
     echo "op at $vin with gminfactor $gmin_factor: a watched node lies outside the rails"
   end
+  * ngspice only warns of a .nodeset on a node that is not there, and runs on without it: reading the .nodeset's
+  * nodes that the guard above does not read makes a missing one (a net renamed in an extracted netlist) void the run
+  let nodeset_nodes = v(xdut.xloop.spd) + v(xdut.xloop.snd)
   if $op_here = 0
     set op_ok = 0
-  end
-  * the start-up device's current comes only from a netlist that has it (the no_startup fault has none): an
-  * absent instance leaves an empty vector, which this list counts without an error
-  set start_probe = ( $&@m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8_lvt[id] )
-  if $#start_probe = 0
-    set have_start = 0
   end
   let vod = v(outp) - v(outn)
   set vod0 = "$&vod"
@@ -158,9 +165,7 @@ foreach vin 3m -3m
     reset
     * reset re-loads the circuit and forgets what to save
     save v(outp) v(outn) v(xdut.xloop.x) v(xdut.vbn) v(xdut.vbl) v(xdut.pg) v(xdut.xloop.spd) v(xdut.xloop.snd)
-    if $have_start
-      save @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8_lvt[id]
-    end
+    save @m.xstart_copy.msky130_fd_pr__nfet_01v8_lvt[id]
     * first the bias alone, over its 20 us bound: a reference still in its zero state then is not started, and the
     * 40 ms run is left out (a reference that leaves its zero state on leakage, ms later, did so in a step that
     * ngspice's time step could not follow at some corners, which voided the run); such a run counts as not settled
@@ -222,12 +227,10 @@ foreach vin 3m -3m
     if ended_in = 0
       set started_v = 0
     end
-    if $have_start
-      let i_su = @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8_lvt[id]
-      let i_end = abs(i_su[n]) * 1e9
-      if i_end gt $i_start_v
-        set i_start_v = "$&i_end"
-      end
+    let i_su = @m.xstart_copy.msky130_fd_pr__nfet_01v8_lvt[id]
+    let i_end = abs(i_su[n]) * 1e9
+    if i_end gt $i_start_v
+      set i_start_v = "$&i_end"
     end
     end
   end
@@ -244,12 +247,8 @@ if $op_ok
   let settle_ms = $settle_v
   let bias_settle_us = $bias_settle_v
   print a_p_settle_ms b_p_settle_ms a_n_settle_ms b_n_settle_ms started_a started_b started settle_ms bias_settle_us
-  if $have_start
-    let i_start_na = $i_start_v
-    print i_start_na
-  else
-    echo "no start-up device xdut.xbias.xstart in the netlist: no start-up current to print"
-  end
+  let i_start_na = $i_start_v
+  print i_start_na
 else
   echo "false operating point: a watched node lies outside the rails; no figure printed"
 end

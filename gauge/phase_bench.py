@@ -11,6 +11,10 @@ is zero. Each run starts from the run before's end, every loop node held there b
 amplitude a settling run lets the integrator's nodes follow, and the measuring run starts with V(X) moved by
 -g / (dg/dx). The phase error that the state measured carries is residual = |g / (dg/dx)| |d phase / dx|, from
 its last period and the slopes of `slopes_at`.
+
+The nodes that the decks name are read from SIGNOFF_NETLIST itself (`find_nodes`): the schematic's hierarchy names
+the loop capacitor's node xdut.xloop.x, signoff's flat extracted netlist names it xdut.xloop_x (its net xloop_X,
+"x1/n becomes x1_n"); a node that neither has fails the bench before any run.
 """
 
 import argparse
@@ -24,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gauge import netlist, spice
+from gauge import netlist, netreduce, spice
 
 F_HZ = 150e3
 PERIOD_S = 1.0 / F_HZ
@@ -54,14 +58,17 @@ DEFAULT_SLOPE = -1.7e-3
 DEFAULT_PHASE_SLOPE_DEG_V = -839.0          # d phase / dV(X) at 3 mV, the same runs
 DEFAULT_SLOPE_AMP_MV = 3.0
 
-X_NODE = "xdut.xloop.x"
-VBN_NODE = "xdut.vbn"
-# the loop's nodes (the resistor models' inner nodes left out): the integrator's nA nodes have time constants of
-# about 0.1 ms, many periods, and under a signal their averages move by 0.1 mV from the operating point (the
-# mirrors' diodes average an exponential), which the NA-ND copy follows a pole later than PA-PD: started from the
-# operating point they bias g by several uV a period for tens of periods. Every loop node therefore starts from
-# the end of the run before (a cosine peak).
-LOOP_NODE = re.compile(r"^xdut\.xloop\.[a-z0-9_]+$")
+# the nodes that the decks name, as paths below lim_amp's top (cells/lim_amp.spice): the loop capacitor's node and
+# the sense divider (offset_loop's X, SPD, SND, in the instance xloop) and the top nets of the .nodeset line
+TOP_CELL = "lim_amp"
+LOOP_INSTANCE = "xloop"
+NODE_PATHS = {"x": "xloop.x", "spd": "xloop.spd", "snd": "xloop.snd", "vbn": "vbn", "vbl": "vbl", "pg": "pg",
+              "o1p": "o1p", "o1n": "o1n"}
+# the loop's nodes, every net of xloop below lim_amp's top (the resistor models' inner nodes left out): the
+# integrator's nA nodes have time constants of about 0.1 ms, many periods, and under a signal their averages move
+# by 0.1 mV from the operating point (the mirrors' diodes average an exponential), which the NA-ND copy follows a
+# pole later than PA-PD: started from the operating point they bias g by several uV a period for tens of periods.
+# Every loop node therefore starts from the end of the run before (a cosine peak).
 RAIL_MARGIN_V = 0.05
 
 # the amplitude step (second review, case 2)
@@ -71,10 +78,122 @@ RECOVER_DEG = 0.01
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 LOG_NAME = "phase_log.txt"
+REDUCED_NAME = "cells_reduced.spice"     # the extracted netlist, reduced (gauge.netreduce)
 
 
 class BenchError(Exception):
     pass
+
+
+# ---------------------------------------------------------------- node names (no simulator)
+
+@dataclass(frozen=True)
+class Nodes:
+    """ngspice's names, below the bench's instance xdut, of the nodes that the decks use."""
+    x: str
+    spd: str
+    snd: str
+    vbn: str
+    vbl: str
+    pg: str
+    o1p: str
+    o1n: str
+    loop: tuple         # every node of the loop (X among them), sorted
+    flat: bool          # the names of signoff's flat extracted netlist
+
+
+def subcircuits(text: str) -> dict:
+    """{name: (ports, [(element, nodes, model or None)])} of every .subckt in a SPICE text, in lower case. A name
+    defined twice keeps its first definition, as ngspice does (signoff writes extracted cells first)."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current, body = {}, None, []
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise BenchError("a .subckt without a name")
+            if current is not None:
+                raise BenchError(f".subckt {words[1]} opens inside .subckt {current}")
+            current, body = words[1], []
+            cells.setdefault(current, ([word for word in words[2:] if "=" not in word], body))
+        elif words[0] == ".ends":
+            if current is None:
+                raise BenchError("an .ends without its .subckt")
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            body.append(element_nodes(words))
+    if current is not None:
+        raise BenchError(f".subckt {current} has no .ends")
+    return cells
+
+
+# the nodes of an element that is no subcircuit, by its first letter
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4, "e": 4, "g": 4}
+
+
+def element_nodes(words: list) -> tuple:
+    """(name, nodes, model): a subcircuit instance's model is its last word before the parameters."""
+    name, plain = words[0], [word for word in words[1:] if "=" not in word]
+    if name[0] == "x":
+        if len(plain) < 2:
+            raise BenchError(f"the instance {name} has no nodes and model")
+        return name, plain[:-1], plain[-1]
+    if name[0] not in NODE_COUNTS or len(plain) < NODE_COUNTS[name[0]]:
+        raise BenchError(f"cannot read the nodes of the element {name}")
+    return name, plain[:NODE_COUNTS[name[0]]], None
+
+
+def node_names(text: str, top: str = TOP_CELL) -> set:
+    """Every net below top's ports as ngspice names it under an instance of top: x1.n for the net n of the instance
+    x1 (a subcircuit defined in the text), the net's own name in a flat netlist."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise BenchError(f"the netlist defines no .subckt {top}")
+    names = set()
+
+    def walk(cell, prefix, depth):
+        if depth > 20:
+            raise BenchError(f"the subcircuits nest more than 20 deep at {prefix}")
+        ports, elements = cells[cell]
+        for name, nodes, model in elements:
+            names.update(prefix + node for node in nodes if node not in ports and node not in ("0", "gnd"))
+            if model in cells:
+                if len(nodes) != len(cells[model][0]):
+                    raise BenchError(f"{prefix}{name} has {len(nodes)} nodes and {model} {len(cells[model][0])} ports")
+                walk(model, prefix + name + ".", depth + 1)
+
+    walk(top, "", 0)
+    return names
+
+
+def find_nodes(text: str) -> Nodes:
+    """The decks' nodes in a netlist of lim_amp: each path of NODE_PATHS as the hierarchy names it (xloop.x) or, where
+    it is not there, as signoff's flat extracted netlist does (xloop_x); one that neither has fails. The loop's nodes
+    are xloop's nets, named as X is."""
+    names = node_names(text)
+    found = {}
+    for key, path in NODE_PATHS.items():
+        spelt = [name for name in dict.fromkeys((path, path.replace(".", "_"))) if name in names]
+        if not spelt:
+            raise BenchError(f"the netlist of {TOP_CELL} has no node {path} (nor {path.replace('.', '_')}), "
+                             "which the phase decks name")
+        found[key] = "xdut." + spelt[0]
+    flat = found["x"] != "xdut." + NODE_PATHS["x"]
+    prefix = LOOP_INSTANCE + ("_" if flat else ".")
+    loop = tuple(sorted("xdut." + name for name in names
+                        if name.startswith(prefix) and "." not in name[len(prefix):]))
+    for key in ("x", "spd", "snd"):
+        if found[key] not in loop:
+            raise BenchError(f"the loop's node {found[key]} is named unlike its node {found['x']}")
+    return Nodes(**found, loop=loop, flat=flat)
 
 
 # ---------------------------------------------------------------- waveform measures (no simulator)
@@ -192,6 +311,7 @@ class Setting:
     options: str = RUN_OPTIONS
     log: list = field(default_factory=list)
     runs: int = 0
+    nodes: Nodes | None = None              # from the netlist, by find_nodes
 
     def note(self, text: str) -> None:
         self.log.append(text)
@@ -254,6 +374,8 @@ def edges_resolved(setting: "Setting", wave: "Wave", delay_s: dict) -> bool:
 
 def render(setting: Setting, name: str, *, amp_v: float, ic: list, tstop_s: float = 0.0, op_only=False,
            delay_s: dict | None = None, step: Step | None = None, save_nodes=(), extra_options="") -> str:
+    if setting.nodes is None:
+        raise BenchError("no node names: find_nodes has not read the netlist")
     points = []
     if not op_only and setting.breakpoint_step_s:
         points = breakpoints(tstop_s, delay_s or {"rise": DEFAULT_DELAY_S, "fall": DEFAULT_DELAY_S},
@@ -263,7 +385,7 @@ def render(setting: Setting, name: str, *, amp_v: float, ic: list, tstop_s: floa
         title=f"{name}: lim_amp at {amp_v * 1e3:g} mV peak", bench="phase", header=setting.header,
         netlist=setting.netlist, offset_v=OFFSET_V, amp_v=amp_v, f_hz=F_HZ, pi=math.pi, step=step, ic=ic,
         breakpoints=points, breakpoint_step_s=setting.breakpoint_step_s or 0.0, op_only=op_only,
-        max_step_s=setting.max_step_s, tstop_s=tstop_s, x_node=X_NODE, vbn_node=VBN_NODE,
+        max_step_s=setting.max_step_s, tstop_s=tstop_s, nodes=setting.nodes,
         wave_file="wave.txt", save_nodes=list(save_nodes), options=" ".join(filter(None, (setting.options, extra_options))))
 
 
@@ -271,9 +393,15 @@ def run_deck(setting: Setting, name: str, deck: str, tolerate=()) -> spice.Resul
     setting.runs += 1
     job = spice.Job(name=name, deck=deck, files={".spiceinit": SPICEINIT}, tolerate=tuple(tolerate))
     try:
-        return spice.run(job, setting.folder / "runs")
+        result = spice.run(job, setting.folder / "runs")
     except spice.SpiceError as error:
         raise BenchError(str(error)) from error
+    # ngspice only warns of an .ic or .nodeset on a node that is not there, on stderr, and runs on without it
+    log = result.folder / spice.LOG_FILE
+    missing = re.findall(r"(?im)^warning *: *(?:ic|nodeset) on non-existent node.*$", log.read_text(errors="replace"))
+    if missing:
+        raise BenchError(f"{name}: {missing[0].strip()}; see {log}")
+    return result
 
 
 def operating_point(setting: Setting) -> dict:
@@ -284,19 +412,20 @@ def operating_point(setting: Setting) -> dict:
     values = {name.lower(): value for name, value in result.values.items()}
     if not values:
         raise BenchError("no operating point on the rails after three gmin steppings")
-    for node in ("outp", "outn", X_NODE, VBN_NODE):
+    nodes = setting.nodes
+    for node in ("outp", "outn", nodes.x, nodes.vbn, *nodes.loop):
         if node not in values:
             raise BenchError(f"the operating point has no node {node}")
     outside = [name for name, value in values.items() if "#branch" not in name
                and not (-RAIL_MARGIN_V <= value <= setting.vdd + RAIL_MARGIN_V)]
     if outside:
         raise BenchError(f"a false operating point: {', '.join(sorted(outside)[:5])} outside the rails")
-    slow = {name: value for name, value in values.items() if LOOP_NODE.match(name) and name != X_NODE}
+    slow = {name: values[name] for name in nodes.loop if name != nodes.x}
     if not slow:
-        raise BenchError("the operating point shows none of the loop's nodes")
-    setting.note(f"op: V(X) {values[X_NODE]:.6f} V, VBN {values[VBN_NODE]:.6f} V, "
+        raise BenchError("the netlist shows none of the loop's nodes besides X")
+    setting.note(f"op: V(X) {values[nodes.x]:.6f} V, VBN {values[nodes.vbn]:.6f} V, "
                  f"output {1e3 * (values['outp'] - values['outn']):+.3f} mV, {len(slow)} loop nodes besides X")
-    return {"x": values[X_NODE], "slow": slow}
+    return {"x": values[nodes.x], "slow": slow}
 
 
 # a transient whose initial op lands on the kit resistors' non-physical branch (the output at a kV: sf, 300 mV)
@@ -306,7 +435,7 @@ RETRY_OPTIONS = ("", "gminfactor=3", "gminfactor=5")
 
 def transient(setting: Setting, name: str, *, amp_v: float, x0: float, slow: dict, periods: float,
               delay_s: dict, step: Step | None = None, save_nodes=()) -> Wave:
-    ic = [(X_NODE, x0)] + sorted(slow.items())
+    ic = [(setting.nodes.x, x0)] + sorted(slow.items())
     columns = 3 + len(save_nodes)
     failures = []
     for extra in RETRY_OPTIONS:
@@ -378,20 +507,21 @@ def search(setting: Setting, amp_mv: float, x_start: float, slow: dict, delay_s:
     d phase/dx: the phase error of the state measured."""
     amp_v = amp_mv * 1e-3
     nodes = sorted(slow)
+    x_node = setting.nodes.x
     g_slope, phase_slope = slopes_at(amp_mv)
 
     def run(name: str, x0: float, state: dict, periods: int, delay: dict) -> tuple[Wave, float, float]:
         wave = transient(setting, name, amp_v=amp_v, x0=x0, slow=state, periods=periods, delay_s=delay,
-                         save_nodes=nodes + [X_NODE])
+                         save_nodes=nodes + [x_node])
         last = (periods - 1) * PERIOD_S
         g = value_at(wave.t, wave.vx, periods * PERIOD_S) - value_at(wave.t, wave.vx, last)
-        return wave, value_at(wave.t, wave.nodes[X_NODE], last), g
+        return wave, value_at(wave.t, wave.nodes[x_node], last), g
 
     settle, x_last, g = run(f"settle{tag}_{amp_mv:g}mv", x_start, slow, SETTLE_PERIODS, delay_s)
     rise = edge_phases_deg(settle.t, settle.vd, True, range(SETTLE_PERIODS - MEASURE_PERIODS, SETTLE_PERIODS))
     fall = edge_phases_deg(settle.t, settle.vd, False, range(SETTLE_PERIODS - MEASURE_PERIODS, SETTLE_PERIODS))
     delay_s = {"rise": float(np.mean(rise)) / 360 * PERIOD_S, "fall": float(np.mean(fall)) / 360 * PERIOD_S}
-    x_end = float(settle.nodes[X_NODE][-1])
+    x_end = float(settle.nodes[x_node][-1])
     x0 = moved_start(x_end, x_last, x_last - g / g_slope)
     setting.note(f"{amp_mv:g} mV settle{tag}: from V(X) {x_start:.7f} V; last period g {g * 1e6:+.4f} uV at "
                  f"{x_last:.7f} V, dg/dx {g_slope:.4g}, dphase/dx {phase_slope:.4g} deg/V: moved to {x0:.7f} V")
@@ -416,7 +546,7 @@ def search(setting: Setting, amp_mv: float, x_start: float, slow: dict, delay_s:
                  f"drift {max(drift_deg(rise), drift_deg(fall)):.5f} deg; rising {np.mean(rise):.4f} deg, "
                  f"falling {np.mean(fall):.4f} deg")
     end_state = {node: float(wave.nodes[node][-1]) for node in nodes}
-    return Steady(amp_mv, float(wave.nodes[X_NODE][-1]), g, g_slope, phase_slope, residual, rise, fall, 2,
+    return Steady(amp_mv, float(wave.nodes[x_node][-1]), g, g_slope, phase_slope, residual, rise, fall, 2,
                   end_state,
                   {"rise": float(np.mean(rise)) / 360 * PERIOD_S, "fall": float(np.mean(fall)) / 360 * PERIOD_S})
 
@@ -489,7 +619,7 @@ def phase_step_bench(setting: Setting) -> dict:
     large = search(setting, STEP_FROM_MV, op["x"], op["slow"], delay, tag="_large")
     step = Step(amp_v=STEP_TO_MV * 1e-3, t_s=(1 + 0.25) * PERIOD_S)
     wave = transient(setting, "step", amp_v=STEP_FROM_MV * 1e-3, x0=large.x0, slow=large.slow,
-                     periods=STEP_PERIODS + 2, delay_s=large.delay_s, step=step, save_nodes=[X_NODE])
+                     periods=STEP_PERIODS + 2, delay_s=large.delay_s, step=step, save_nodes=[setting.nodes.x])
     periods = range(2, STEP_PERIODS + 2)
     phase = period_errors_deg(wave.t, wave.vd, periods, steady_deg=0.0)
     if math.isinf(phase[-1]):
@@ -531,6 +661,21 @@ def setting_from_environment(args) -> Setting:
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
     setting = Setting(header.resolve(), cells.resolve(), vdd, Path(os.environ["SIGNOFF_DIR"]).resolve())
+    text = cells.read_text(errors="replace")
+    setting.nodes = find_nodes(text)
+    setting.note(f"nodes from {'the flat extracted' if setting.nodes.flat else 'a hierarchical'} netlist: X "
+                 f"{setting.nodes.x}, {len(setting.nodes.loop)} loop nodes")
+    if setting.nodes.flat:
+        # the extracted netlist with its parallel fingers merged and its tied dummies dropped, an exact
+        # reduction (gauge.netreduce) that takes a run's time down about 2.4 times
+        try:
+            reduced, counts = netreduce.reduce(text)
+        except netreduce.ReduceError as error:
+            raise BenchError(f"cannot reduce {cells}: {error}") from None
+        setting.netlist = setting.folder / REDUCED_NAME
+        setting.netlist.write_text(reduced)
+        setting.note(f"reduced netlist {setting.netlist.name}: {counts['mos_in']} MOS read, {counts['mos_out']} "
+                     f"written, {counts['dropped']} tied dummies dropped")
     if args.max_step_ns is not None:
         setting.max_step_s = args.max_step_ns * 1e-9
     if args.no_breakpoints:

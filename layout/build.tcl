@@ -46,6 +46,8 @@ proc build {} {
     if {![file readable $script]} { fail "no script $script" }
     if {[lsearch [cellname list allcells] $cell] >= 0} { fail "$cell is already loaded" }
 
+    # subcells that the script places come from the views built before it
+    path search [concat [file normalize $out/mag] [path search]]
     # a new cell (Magic says on stderr that no file held it), then the generated script
     load $cell
     checked "$script" { source $script }

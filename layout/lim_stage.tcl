@@ -17,291 +17,396 @@ proc expect_outline {inst want} {
 
 # devices
 # dummy_lower_l: dummy pair_lower slot 0, 1 finger
-box values 0.83 2.115 0.83 2.115
+box values 0.83 2.67 0.83 2.67
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_l w 1 l 1 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_lower_l {0.83 2.115 2.41 3.685}
+expect_outline dummy_lower_l {0.83 2.67 2.41 4.24}
 # pair_a_0: pair_a pair_lower slot 1, 2 fingers
-box values 2.71 2.115 2.71 2.115
+box values 2.71 2.67 2.71 2.67
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_0 w 1 l 1 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_0 {2.71 2.115 5.58 3.685}
+expect_outline pair_a_0 {2.71 2.67 5.58 4.24}
 # pair_b_0: pair_b pair_lower slot 2, 2 fingers
-box values 5.29 2.115 5.29 2.115
+box values 5.29 2.67 5.29 2.67
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_0 w 1 l 1 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_0 {5.29 2.115 8.16 3.685}
+expect_outline pair_b_0 {5.29 2.67 8.16 4.24}
 # pair_b_1: pair_b pair_lower slot 3, 2 fingers
-box values 7.87 2.115 7.87 2.115
+box values 7.87 2.67 7.87 2.67
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_1 w 1 l 1 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_1 {7.87 2.115 10.74 3.685}
+expect_outline pair_b_1 {7.87 2.67 10.74 4.24}
 # pair_a_1: pair_a pair_lower slot 4, 2 fingers
-box values 10.45 2.115 10.45 2.115
+box values 10.45 2.67 10.45 2.67
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_1 w 1 l 1 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_1 {10.45 2.115 13.32 3.685}
+expect_outline pair_a_1 {10.45 2.67 13.32 4.24}
 # dummy_lower_r: dummy pair_lower slot 5, 1 finger
-box values 13.62 2.115 13.62 2.115
+box values 13.62 2.67 13.62 2.67
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_lower_r w 1 l 1 m 1 nf 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_lower_r {13.62 2.115 15.2 3.685}
+expect_outline dummy_lower_r {13.62 2.67 15.2 4.24}
 # dummy_upper_l: dummy pair_upper slot 0, 1 finger
-box values 0.83 5.825 0.83 5.825
+box values 0.83 6.38 0.83 6.38
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_l w 1 l 1 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_upper_l {0.83 5.825 2.41 7.395}
+expect_outline dummy_upper_l {0.83 6.38 2.41 7.95}
 # pair_a_2: pair_a pair_upper slot 1, 2 fingers
-box values 2.71 5.825 2.71 5.825
+box values 2.71 6.38 2.71 6.38
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_2 w 1 l 1 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_2 {2.71 5.825 5.58 7.395}
+expect_outline pair_a_2 {2.71 6.38 5.58 7.95}
 # pair_b_2: pair_b pair_upper slot 2, 2 fingers
-box values 5.29 5.825 5.29 5.825
+box values 5.29 6.38 5.29 6.38
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_2 w 1 l 1 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_2 {5.29 5.825 8.16 7.395}
+expect_outline pair_b_2 {5.29 6.38 8.16 7.95}
 # pair_b_3: pair_b pair_upper slot 3, 2 fingers
-box values 7.87 5.825 7.87 5.825
+box values 7.87 6.38 7.87 6.38
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_b_3 w 1 l 1 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_b_3 {7.87 5.825 10.74 7.395}
+expect_outline pair_b_3 {7.87 6.38 10.74 7.95}
 # pair_a_3: pair_a pair_upper slot 4, 2 fingers
-box values 10.45 5.825 10.45 5.825
+box values 10.45 6.38 10.45 6.38
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt pair_a_3 w 1 l 1 m 1 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 40 viagate 100
-expect_outline pair_a_3 {10.45 5.825 13.32 7.395}
+expect_outline pair_a_3 {10.45 6.38 13.32 7.95}
 # dummy_upper_r: dummy pair_upper slot 5, 1 finger
-box values 13.62 5.825 13.62 5.825
+box values 13.62 6.38 13.62 6.38
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt dummy_upper_r w 1 l 1 m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline dummy_upper_r {13.62 5.825 15.2 7.395}
+expect_outline dummy_upper_r {13.62 6.38 15.2 7.95}
 # tail: tail, 2 fingers
-box values 5.58 9.23 5.58 9.23
+box values 5.58 9.785 5.58 9.785
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt tail w 1 l 2 m 1 nf 2 guard 0 topc 0 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
-expect_outline tail {5.58 9.23 10.45 10.8}
-# load_dummy_l: load_dummy load slot 0, l 20.24 um
-box values 16.63 4.355 16.63 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_l w 0.35 l 20.24 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_dummy_l {16.63 4.355 16.98 28.755}
-# load_b: load_b load slot 1, l 20.24 um
-box values 17.83 4.355 17.83 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b w 0.35 l 20.24 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_b {17.83 4.355 18.18 28.755}
-# load_a: load_a load slot 2, l 20.24 um
-box values 19.03 4.355 19.03 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a w 0.35 l 20.24 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_a {19.03 4.355 19.38 28.755}
-# load_dummy_r: load_dummy load slot 3, l 20.24 um
-box values 20.23 4.355 20.23 4.355
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_r w 0.35 l 20.24 m 1 nx 1 guard 0 full_metal 1 vias 1
-expect_outline load_dummy_r {20.23 4.355 20.58 28.755}
+expect_outline tail {5.58 9.785 10.45 11.355}
+# load_dummy_l: load_dummy load slot 0, l 5.06 um
+box values 16.63 4.91 16.63 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_l w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_dummy_l {16.63 4.91 16.98 14.13}
+# load_b_0: load_b load slot 1, l 5.06 um
+box values 17.83 4.91 17.83 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b_0 w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_b_0 {17.83 4.91 18.18 14.13}
+# load_a_0: load_a load slot 2, l 5.06 um
+box values 19.03 4.91 19.03 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a_0 w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_a_0 {19.03 4.91 19.38 14.13}
+# load_b_1: load_b load slot 3, l 5.06 um
+box values 20.23 4.91 20.23 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b_1 w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_b_1 {20.23 4.91 20.58 14.13}
+# load_a_1: load_a load slot 4, l 5.06 um
+box values 21.43 4.91 21.43 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a_1 w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_a_1 {21.43 4.91 21.78 14.13}
+# load_b_2: load_b load slot 5, l 5.06 um
+box values 22.63 4.91 22.63 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b_2 w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_b_2 {22.63 4.91 22.98 14.13}
+# load_a_2: load_a load slot 6, l 5.06 um
+box values 23.83 4.91 23.83 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a_2 w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_a_2 {23.83 4.91 24.18 14.13}
+# load_b_3: load_b load slot 7, l 5.06 um
+box values 25.03 4.91 25.03 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_b_3 w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_b_3 {25.03 4.91 25.38 14.13}
+# load_a_3: load_a load slot 8, l 5.06 um
+box values 26.23 4.91 26.23 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_a_3 w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_a_3 {26.23 4.91 26.58 14.13}
+# load_dummy_r: load_dummy load slot 9, l 5.06 um
+box values 27.43 4.91 27.43 4.91
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 load_dummy_r w 0.35 l 5.06 m 1 nx 1 guard 0 full_metal 1 vias 1
+expect_outline load_dummy_r {27.43 4.91 27.78 14.13}
 
 # psubdiff
-box values 0.03 0.03 21.38 0.2; paint psubdiff  ;# VSS
-box values 0.03 0.03 0.2 11.47; paint psubdiff  ;# VSS
-box values 0.03 11.3 16 11.47; paint psubdiff  ;# VSS
-box values 15.83 0.03 16 29.555; paint psubdiff  ;# VSS
-box values 15.83 29.385 21.38 29.555; paint psubdiff  ;# VSS
-box values 21.21 0.03 21.38 29.555; paint psubdiff  ;# VSS
+box values 0.03 0.03 28.58 0.2; paint psubdiff  ;# VSS
+box values 0.03 0.03 0.2 12.025; paint psubdiff  ;# VSS
+box values 0.03 11.855 16 12.025; paint psubdiff  ;# VSS
+box values 15.83 0.03 16 14.93; paint psubdiff  ;# VSS
+box values 15.83 14.76 28.58 14.93; paint psubdiff  ;# VSS
+box values 28.41 0.03 28.58 14.93; paint psubdiff  ;# VSS
 # locali
-box values 0.03 0.03 21.38 0.2; paint locali  ;# VSS
-box values 0.03 0.03 0.2 11.47; paint locali  ;# VSS
-box values 0.03 11.3 16 11.47; paint locali  ;# VSS
-box values 15.83 0.03 16 29.555; paint locali  ;# VSS
-box values 15.83 29.385 21.38 29.555; paint locali  ;# VSS
-box values 21.21 0.03 21.38 29.555; paint locali  ;# VSS
+box values 0.03 0.03 28.58 0.2; paint locali  ;# VSS
+box values 0.03 0.03 0.2 12.025; paint locali  ;# VSS
+box values 0.03 11.855 16 12.025; paint locali  ;# VSS
+box values 15.83 0.03 16 14.93; paint locali  ;# VSS
+box values 15.83 14.76 28.58 14.93; paint locali  ;# VSS
+box values 28.41 0.03 28.58 14.93; paint locali  ;# VSS
 # metal1
-box values 0 0 21.41 0.23; paint metal1  ;# VSS
-box values 0 0 0.23 11.5; paint metal1  ;# VSS
-box values 0 11.27 16.03 11.5; paint metal1  ;# VSS
-box values 15.8 0 16.03 29.585; paint metal1  ;# VSS
-box values 15.8 29.355 21.41 29.585; paint metal1  ;# VSS
-box values 21.18 0 21.41 29.585; paint metal1  ;# VSS
-box values 2.695 2.895 3.015 3.215; paint metal1  ;# TAIL
-box values 5.275 2.895 5.595 3.215; paint metal1  ;# TAIL
-box values 7.855 2.895 8.175 3.215; paint metal1  ;# TAIL
-box values 10.435 2.895 10.755 3.215; paint metal1  ;# TAIL
-box values 13.015 2.895 13.335 3.215; paint metal1  ;# TAIL
-box values 2.695 6.295 3.015 6.615; paint metal1  ;# TAIL
-box values 5.275 6.295 5.595 6.615; paint metal1  ;# TAIL
-box values 7.855 6.295 8.175 6.615; paint metal1  ;# TAIL
-box values 10.435 6.295 10.755 6.615; paint metal1  ;# TAIL
-box values 13.015 6.295 13.335 6.615; paint metal1  ;# TAIL
-box values 4.03 3.265 4.26 6.245; paint metal1  ;# OUTN
-box values 3.985 3.995 4.305 4.315; paint metal1  ;# OUTN
-box values 6.61 3.265 6.84 6.245; paint metal1  ;# OUTP
-box values 6.565 5.195 6.885 5.515; paint metal1  ;# OUTP
-box values 9.19 3.265 9.42 6.245; paint metal1  ;# OUTP
-box values 9.145 5.195 9.465 5.515; paint metal1  ;# OUTP
-box values 11.77 3.265 12 6.245; paint metal1  ;# OUTN
-box values 11.725 3.995 12.045 4.315; paint metal1  ;# OUTN
-box values 3.02 2.165 5.27 2.395; paint metal1  ;# INP
-box values 4.03 0.855 4.26 2.395; paint metal1  ;# INP
-box values 3.985 1.405 4.305 1.725; paint metal1  ;# INP
-box values 5.6 2.165 7.85 2.395; paint metal1  ;# INN
-box values 6.61 0.855 6.84 2.395; paint metal1  ;# INN
-box values 6.565 0.855 6.885 1.175; paint metal1  ;# INN
-box values 8.18 2.165 10.43 2.395; paint metal1  ;# INN
-box values 9.19 0.855 9.42 2.395; paint metal1  ;# INN
-box values 9.145 0.855 9.465 1.175; paint metal1  ;# INN
-box values 10.76 2.165 13.01 2.395; paint metal1  ;# INP
-box values 11.77 0.855 12 2.395; paint metal1  ;# INP
-box values 11.725 1.405 12.045 1.725; paint metal1  ;# INP
-box values 3.02 7.115 5.27 7.345; paint metal1  ;# INP
-box values 4.03 7.115 4.26 8.655; paint metal1  ;# INP
-box values 3.985 8.335 4.305 8.655; paint metal1  ;# INP
-box values 5.6 7.115 7.85 7.345; paint metal1  ;# INN
-box values 6.61 7.115 6.84 8.655; paint metal1  ;# INN
-box values 6.565 7.785 6.885 8.105; paint metal1  ;# INN
-box values 8.18 7.115 10.43 7.345; paint metal1  ;# INN
-box values 9.19 7.115 9.42 8.655; paint metal1  ;# INN
-box values 9.145 7.785 9.465 8.105; paint metal1  ;# INN
-box values 10.76 7.115 13.01 7.345; paint metal1  ;# INP
-box values 11.77 7.115 12 8.655; paint metal1  ;# INP
-box values 11.725 8.335 12.045 8.655; paint metal1  ;# INP
-box values 0.86 2.165 2.38 3.555; paint metal1  ;# VSS
-box values 0.23 2.555 0.86 3.555; paint metal1  ;# VSS
-box values 13.65 2.165 15.17 3.555; paint metal1  ;# VSS
-box values 15.17 2.555 15.8 3.555; paint metal1  ;# VSS
-box values 0.86 5.955 2.38 7.345; paint metal1  ;# VSS
-box values 0.23 5.955 0.86 6.955; paint metal1  ;# VSS
-box values 13.65 5.955 15.17 7.345; paint metal1  ;# VSS
-box values 15.17 5.955 15.8 6.955; paint metal1  ;# VSS
-box values 5.61 10.67 5.84 11.27; paint metal1  ;# VSS
-box values 7.855 10.01 8.175 10.33; paint metal1  ;# TAIL
-box values 10.19 10.67 10.42 11.27; paint metal1  ;# VSS
-box values 5.13 9.28 10.14 9.51; paint metal1  ;# VBN
-box values 5.13 9.235 5.45 9.555; paint metal1  ;# VBN
-box values 19.045 4.595 19.365 4.915; paint metal1  ;# OUTN
-box values 17.845 4.595 18.165 4.915; paint metal1  ;# OUTP
-box values 19.045 28.195 19.365 28.515; paint metal1  ;# VDD
-box values 17.845 28.195 18.165 28.515; paint metal1  ;# VDD
-box values 16.68 0.23 16.93 6.49; paint metal1  ;# VSS
-box values 16.68 26.62 16.93 29.355; paint metal1  ;# VSS
-box values 20.28 0.23 20.53 6.49; paint metal1  ;# VSS
-box values 20.28 26.62 20.53 29.355; paint metal1  ;# VSS
+box values 0 0 28.61 0.23; paint metal1  ;# VSS
+box values 0 0 0.23 12.055; paint metal1  ;# VSS
+box values 0 11.825 16.03 12.055; paint metal1  ;# VSS
+box values 15.8 0 16.03 14.96; paint metal1  ;# VSS
+box values 15.8 14.73 28.61 14.96; paint metal1  ;# VSS
+box values 28.38 0 28.61 14.96; paint metal1  ;# VSS
+box values 2.695 3.45 3.015 3.77; paint metal1  ;# TAIL
+box values 5.275 3.45 5.595 3.77; paint metal1  ;# TAIL
+box values 7.855 3.45 8.175 3.77; paint metal1  ;# TAIL
+box values 10.435 3.45 10.755 3.77; paint metal1  ;# TAIL
+box values 13.015 3.45 13.335 3.77; paint metal1  ;# TAIL
+box values 2.695 6.85 3.015 7.17; paint metal1  ;# TAIL
+box values 5.275 6.85 5.595 7.17; paint metal1  ;# TAIL
+box values 7.855 6.85 8.175 7.17; paint metal1  ;# TAIL
+box values 10.435 6.85 10.755 7.17; paint metal1  ;# TAIL
+box values 13.015 6.85 13.335 7.17; paint metal1  ;# TAIL
+box values 4.03 3.82 4.26 6.8; paint metal1  ;# OUTN
+box values 3.985 4.55 4.305 4.87; paint metal1  ;# OUTN
+box values 6.61 3.82 6.84 6.8; paint metal1  ;# OUTP
+box values 6.565 5.75 6.885 6.07; paint metal1  ;# OUTP
+box values 9.19 3.82 9.42 6.8; paint metal1  ;# OUTP
+box values 9.145 5.75 9.465 6.07; paint metal1  ;# OUTP
+box values 11.77 3.82 12 6.8; paint metal1  ;# OUTN
+box values 11.725 4.55 12.045 4.87; paint metal1  ;# OUTN
+box values 3.02 2.72 5.27 2.95; paint metal1  ;# INP
+box values 4.03 1.41 4.26 2.95; paint metal1  ;# INP
+box values 3.985 1.96 4.305 2.28; paint metal1  ;# INP
+box values 5.6 2.72 7.85 2.95; paint metal1  ;# INN
+box values 6.61 1.41 6.84 2.95; paint metal1  ;# INN
+box values 6.565 1.41 6.885 1.73; paint metal1  ;# INN
+box values 8.18 2.72 10.43 2.95; paint metal1  ;# INN
+box values 9.19 1.41 9.42 2.95; paint metal1  ;# INN
+box values 9.145 1.41 9.465 1.73; paint metal1  ;# INN
+box values 10.76 2.72 13.01 2.95; paint metal1  ;# INP
+box values 11.77 1.41 12 2.95; paint metal1  ;# INP
+box values 11.725 1.96 12.045 2.28; paint metal1  ;# INP
+box values 3.02 7.67 5.27 7.9; paint metal1  ;# INP
+box values 4.03 7.67 4.26 9.21; paint metal1  ;# INP
+box values 3.985 8.89 4.305 9.21; paint metal1  ;# INP
+box values 5.6 7.67 7.85 7.9; paint metal1  ;# INN
+box values 6.61 7.67 6.84 9.21; paint metal1  ;# INN
+box values 6.565 8.34 6.885 8.66; paint metal1  ;# INN
+box values 8.18 7.67 10.43 7.9; paint metal1  ;# INN
+box values 9.19 7.67 9.42 9.21; paint metal1  ;# INN
+box values 9.145 8.34 9.465 8.66; paint metal1  ;# INN
+box values 10.76 7.67 13.01 7.9; paint metal1  ;# INP
+box values 11.77 7.67 12 9.21; paint metal1  ;# INP
+box values 11.725 8.89 12.045 9.21; paint metal1  ;# INP
+box values 0.86 2.72 2.38 4.11; paint metal1  ;# VSS
+box values 0.23 3.11 0.86 4.11; paint metal1  ;# VSS
+box values 13.65 2.72 15.17 4.11; paint metal1  ;# VSS
+box values 15.17 3.11 15.8 4.11; paint metal1  ;# VSS
+box values 0.86 6.51 2.38 7.9; paint metal1  ;# VSS
+box values 0.23 6.51 0.86 7.51; paint metal1  ;# VSS
+box values 13.65 6.51 15.17 7.9; paint metal1  ;# VSS
+box values 15.17 6.51 15.8 7.51; paint metal1  ;# VSS
+box values 5.61 11.225 5.84 11.825; paint metal1  ;# VSS
+box values 7.855 10.565 8.175 10.885; paint metal1  ;# TAIL
+box values 10.19 11.225 10.42 11.825; paint metal1  ;# VSS
+box values 5.13 9.835 10.14 10.065; paint metal1  ;# VBN
+box values 5.13 9.79 5.45 10.11; paint metal1  ;# VBN
+box values 17.845 13.57 18.165 13.89; paint metal1  ;# LOAD_B0
+box values 20.245 13.57 20.565 13.89; paint metal1  ;# LOAD_B0
+box values 20.245 5.15 20.565 5.47; paint metal1  ;# LOAD_B1
+box values 22.645 5.15 22.965 5.47; paint metal1  ;# LOAD_B1
+box values 22.645 13.57 22.965 13.89; paint metal1  ;# LOAD_B2
+box values 25.045 13.57 25.365 13.89; paint metal1  ;# LOAD_B2
+box values 19.045 12.87 19.365 13.19; paint metal1  ;# LOAD_A0
+box values 21.445 12.87 21.765 13.19; paint metal1  ;# LOAD_A0
+box values 21.445 5.85 21.765 6.17; paint metal1  ;# LOAD_A1
+box values 23.845 5.85 24.165 6.17; paint metal1  ;# LOAD_A1
+box values 23.845 12.87 24.165 13.19; paint metal1  ;# LOAD_A2
+box values 26.245 12.87 26.565 13.19; paint metal1  ;# LOAD_A2
+box values 25.045 5.15 25.365 5.47; paint metal1  ;# VDD
+box values 26.245 5.15 26.565 5.47; paint metal1  ;# VDD
+box values 16.68 0.23 16.93 7.045; paint metal1  ;# VSS
+box values 16.68 11.995 16.93 14.73; paint metal1  ;# VSS
+box values 27.48 0.23 27.73 7.045; paint metal1  ;# VSS
+box values 27.48 11.995 27.73 14.73; paint metal1  ;# VSS
+box values 19.045 5.15 19.365 5.47; paint metal1  ;# OUTN
+box values 17.845 5.15 18.165 5.47; paint metal1  ;# OUTP
+box values 7.34 0 7.66 0.56; paint metal1  ;# VSS
+box values 7.34 0.24 7.66 0.56; paint metal1  ;# VSS
 # metal2
-box values 2.695 2.895 3.015 3.215; paint metal2  ;# TAIL
-box values 5.275 2.895 5.595 3.215; paint metal2  ;# TAIL
-box values 7.855 2.895 8.175 3.215; paint metal2  ;# TAIL
-box values 10.435 2.895 10.755 3.215; paint metal2  ;# TAIL
-box values 13.015 2.895 13.335 3.215; paint metal2  ;# TAIL
-box values 2.695 2.905 13.335 3.205; paint metal2  ;# TAIL
-box values 2.695 6.295 3.015 6.615; paint metal2  ;# TAIL
-box values 5.275 6.295 5.595 6.615; paint metal2  ;# TAIL
-box values 7.855 6.295 8.175 6.615; paint metal2  ;# TAIL
-box values 10.435 6.295 10.755 6.615; paint metal2  ;# TAIL
-box values 13.015 6.295 13.335 6.615; paint metal2  ;# TAIL
-box values 2.695 6.305 13.335 6.605; paint metal2  ;# TAIL
-box values 3.985 3.995 4.305 4.315; paint metal2  ;# OUTN
-box values 6.565 5.195 6.885 5.515; paint metal2  ;# OUTP
-box values 9.145 5.195 9.465 5.515; paint metal2  ;# OUTP
-box values 11.725 3.995 12.045 4.315; paint metal2  ;# OUTN
-box values 3.985 1.405 4.305 1.725; paint metal2  ;# INP
-box values 6.565 0.855 6.885 1.175; paint metal2  ;# INN
-box values 9.145 0.855 9.465 1.175; paint metal2  ;# INN
-box values 11.725 1.405 12.045 1.725; paint metal2  ;# INP
-box values 0.495 1.415 12.045 1.715; paint metal2  ;# INP
-box values 0.495 0.865 12.045 1.165; paint metal2  ;# INN
-box values 3.985 8.335 4.305 8.655; paint metal2  ;# INP
-box values 6.565 7.785 6.885 8.105; paint metal2  ;# INN
-box values 9.145 7.785 9.465 8.105; paint metal2  ;# INN
-box values 11.725 8.335 12.045 8.655; paint metal2  ;# INP
-box values 0.495 8.345 12.045 8.645; paint metal2  ;# INP
-box values 0.495 7.795 12.045 8.095; paint metal2  ;# INN
-box values 1.195 1.38 1.565 1.75; paint metal2  ;# INP
-box values 1.195 8.31 1.565 8.68; paint metal2  ;# INP
-box values 0.495 0.83 0.865 1.2; paint metal2  ;# INN
-box values 0.495 7.76 0.865 8.13; paint metal2  ;# INN
-box values 7.855 10.01 8.175 10.33; paint metal2  ;# TAIL
-box values 7.855 10.02 8.175 10.32; paint metal2  ;# TAIL
-box values 7.83 9.985 8.2 10.355; paint metal2  ;# TAIL
-box values 5.13 9.235 5.45 9.555; paint metal2  ;# VBN
-box values 0 9.245 5.45 9.545; paint metal2  ;# VBN
-box values 3.985 4.005 19.355 4.305; paint metal2  ;# OUTN
-box values 19.055 4.005 19.355 4.905; paint metal2  ;# OUTN
-box values 19.045 4.595 19.365 4.915; paint metal2  ;# OUTN
-box values 3.985 5.205 18.155 5.505; paint metal2  ;# OUTP
-box values 17.855 4.605 18.155 5.505; paint metal2  ;# OUTP
-box values 17.845 4.595 18.165 4.915; paint metal2  ;# OUTP
-box values 19.045 28.195 19.365 28.515; paint metal2  ;# VDD
-box values 17.845 28.195 18.165 28.515; paint metal2  ;# VDD
-box values 17.845 28.205 19.365 28.505; paint metal2  ;# VDD
+box values 2.695 3.45 3.015 3.77; paint metal2  ;# TAIL
+box values 5.275 3.45 5.595 3.77; paint metal2  ;# TAIL
+box values 7.855 3.45 8.175 3.77; paint metal2  ;# TAIL
+box values 10.435 3.45 10.755 3.77; paint metal2  ;# TAIL
+box values 13.015 3.45 13.335 3.77; paint metal2  ;# TAIL
+box values 2.695 3.46 13.335 3.76; paint metal2  ;# TAIL
+box values 2.695 6.85 3.015 7.17; paint metal2  ;# TAIL
+box values 5.275 6.85 5.595 7.17; paint metal2  ;# TAIL
+box values 7.855 6.85 8.175 7.17; paint metal2  ;# TAIL
+box values 10.435 6.85 10.755 7.17; paint metal2  ;# TAIL
+box values 13.015 6.85 13.335 7.17; paint metal2  ;# TAIL
+box values 2.695 6.86 13.335 7.16; paint metal2  ;# TAIL
+box values 3.985 4.55 4.305 4.87; paint metal2  ;# OUTN
+box values 6.565 5.75 6.885 6.07; paint metal2  ;# OUTP
+box values 9.145 5.75 9.465 6.07; paint metal2  ;# OUTP
+box values 11.725 4.55 12.045 4.87; paint metal2  ;# OUTN
+box values 3.985 1.96 4.305 2.28; paint metal2  ;# INP
+box values 6.565 1.41 6.885 1.73; paint metal2  ;# INN
+box values 9.145 1.41 9.465 1.73; paint metal2  ;# INN
+box values 11.725 1.96 12.045 2.28; paint metal2  ;# INP
+box values 0.495 1.97 12.045 2.27; paint metal2  ;# INP
+box values 0.495 1.42 12.045 1.72; paint metal2  ;# INN
+box values 3.985 8.89 4.305 9.21; paint metal2  ;# INP
+box values 6.565 8.34 6.885 8.66; paint metal2  ;# INN
+box values 9.145 8.34 9.465 8.66; paint metal2  ;# INN
+box values 11.725 8.89 12.045 9.21; paint metal2  ;# INP
+box values 0.495 8.9 12.045 9.2; paint metal2  ;# INP
+box values 0.495 8.35 12.045 8.65; paint metal2  ;# INN
+box values 1.195 1.935 1.565 2.305; paint metal2  ;# INP
+box values 1.195 8.865 1.565 9.235; paint metal2  ;# INP
+box values 0.495 1.385 0.865 1.755; paint metal2  ;# INN
+box values 0.495 8.315 0.865 8.685; paint metal2  ;# INN
+box values 7.855 10.565 8.175 10.885; paint metal2  ;# TAIL
+box values 7.855 10.575 8.175 10.875; paint metal2  ;# TAIL
+box values 7.83 10.54 8.2 10.91; paint metal2  ;# TAIL
+box values 5.13 9.79 5.45 10.11; paint metal2  ;# VBN
+box values 0.035 9.8 5.45 10.1; paint metal2  ;# VBN
+box values 17.845 13.57 18.165 13.89; paint metal2  ;# LOAD_B0
+box values 20.245 13.57 20.565 13.89; paint metal2  ;# LOAD_B0
+box values 17.845 13.58 20.565 13.88; paint metal2  ;# LOAD_B0
+box values 20.245 5.15 20.565 5.47; paint metal2  ;# LOAD_B1
+box values 22.645 5.15 22.965 5.47; paint metal2  ;# LOAD_B1
+box values 20.245 5.16 22.965 5.46; paint metal2  ;# LOAD_B1
+box values 22.645 13.57 22.965 13.89; paint metal2  ;# LOAD_B2
+box values 25.045 13.57 25.365 13.89; paint metal2  ;# LOAD_B2
+box values 22.645 13.58 25.365 13.88; paint metal2  ;# LOAD_B2
+box values 19.045 12.87 19.365 13.19; paint metal2  ;# LOAD_A0
+box values 21.445 12.87 21.765 13.19; paint metal2  ;# LOAD_A0
+box values 19.045 12.88 21.765 13.18; paint metal2  ;# LOAD_A0
+box values 21.445 5.85 21.765 6.17; paint metal2  ;# LOAD_A1
+box values 23.845 5.85 24.165 6.17; paint metal2  ;# LOAD_A1
+box values 21.445 5.86 24.165 6.16; paint metal2  ;# LOAD_A1
+box values 23.845 12.87 24.165 13.19; paint metal2  ;# LOAD_A2
+box values 26.245 12.87 26.565 13.19; paint metal2  ;# LOAD_A2
+box values 23.845 12.88 26.565 13.18; paint metal2  ;# LOAD_A2
+box values 25.045 5.15 25.365 5.47; paint metal2  ;# VDD
+box values 26.245 5.15 26.565 5.47; paint metal2  ;# VDD
+box values 25.045 5.16 26.565 5.46; paint metal2  ;# VDD
+box values 3.985 4.56 19.355 4.86; paint metal2  ;# OUTN
+box values 19.055 4.56 19.355 5.46; paint metal2  ;# OUTN
+box values 19.045 5.15 19.365 5.47; paint metal2  ;# OUTN
+box values 3.985 5.76 18.155 6.06; paint metal2  ;# OUTP
+box values 17.855 5.16 18.155 6.06; paint metal2  ;# OUTP
+box values 17.845 5.15 18.165 5.47; paint metal2  ;# OUTP
+box values 0.035 0.45 0.335 10.1; paint metal2  ;# VBN
+box values 0 0.415 0.37 0.785; paint metal2  ;# VBN
+box values 3.315 1.385 3.685 1.755; paint metal2  ;# INN
+box values 5.315 1.935 5.685 2.305; paint metal2  ;# INP
+box values 7.34 0.24 7.66 0.56; paint metal2  ;# VSS
+box values 7.315 0.215 7.685 0.585; paint metal2  ;# VSS
+box values 19.02 4.525 19.39 4.895; paint metal2  ;# OUTN
+box values 15.315 5.725 15.685 6.095; paint metal2  ;# OUTP
+box values 25.62 5.125 25.99 5.495; paint metal2  ;# VDD
 # metal3
-box values 1.21 1.395 1.55 8.665; paint metal3  ;# INP
-box values 1.21 1.395 1.55 1.735; paint metal3  ;# INP
-box values 1.21 8.325 1.55 8.665; paint metal3  ;# INP
-box values 0.51 0.845 0.85 8.115; paint metal3  ;# INN
-box values 0.51 0.845 0.85 1.185; paint metal3  ;# INN
-box values 0.51 7.775 0.85 8.115; paint metal3  ;# INN
-box values 7.845 10 8.185 10.34; paint metal3  ;# TAIL
-box values 7.845 2.885 8.185 10.34; paint metal3  ;# TAIL
-box values 7.845 2.885 8.185 3.225; paint metal3  ;# TAIL
-box values 7.845 6.285 8.185 6.625; paint metal3  ;# TAIL
+box values 1.21 1.95 1.55 9.22; paint metal3  ;# INP
+box values 1.21 1.95 1.55 2.29; paint metal3  ;# INP
+box values 1.21 8.88 1.55 9.22; paint metal3  ;# INP
+box values 0.51 1.4 0.85 8.67; paint metal3  ;# INN
+box values 0.51 1.4 0.85 1.74; paint metal3  ;# INN
+box values 0.51 8.33 0.85 8.67; paint metal3  ;# INN
+box values 7.845 10.555 8.185 10.895; paint metal3  ;# TAIL
+box values 7.845 3.44 8.185 10.895; paint metal3  ;# TAIL
+box values 7.845 3.44 8.185 3.78; paint metal3  ;# TAIL
+box values 7.845 6.84 8.185 7.18; paint metal3  ;# TAIL
+box values 1.1 0.2 1.9 1; paint metal3  ;# VBN
+box values 3.1 0.2 3.9 1; paint metal3  ;# INN
+box values 5.1 0.2 5.9 1; paint metal3  ;# INP
+box values 7.1 0.2 7.9 1; paint metal3  ;# VSS
+box values 25.405 0.2 26.205 1; paint metal3  ;# VDD
+box values 18.805 0.2 19.605 1; paint metal3  ;# OUTN
+box values 15.1 0.2 15.9 1; paint metal3  ;# OUTP
+box values 0.015 0.43 0.355 0.77; paint metal3  ;# VBN
+box values 0.015 0.43 1.5 0.77; paint metal3  ;# VBN
+box values 3.33 1.4 3.67 1.74; paint metal3  ;# INN
+box values 3.33 0.43 3.67 1.74; paint metal3  ;# INN
+box values 5.33 1.95 5.67 2.29; paint metal3  ;# INP
+box values 5.33 0.43 5.67 2.29; paint metal3  ;# INP
+box values 7.33 0.23 7.67 0.57; paint metal3  ;# VSS
+box values 19.035 4.54 19.375 4.88; paint metal3  ;# OUTN
+box values 19.035 0.43 19.375 4.88; paint metal3  ;# OUTN
+box values 15.33 5.74 15.67 6.08; paint metal3  ;# OUTP
+box values 15.33 0.43 15.67 6.08; paint metal3  ;# OUTP
+box values 25.635 5.14 25.975 5.48; paint metal3  ;# VDD
+box values 25.635 0.43 25.975 5.48; paint metal3  ;# VDD
 # psubdiffcont
-box values 0.51 0.03 20.9 0.2; paint psubdiffcont  ;# VSS
-box values 0.03 0.51 0.2 10.99; paint psubdiffcont  ;# VSS
-box values 0.51 11.3 15.52 11.47; paint psubdiffcont  ;# VSS
-box values 15.83 0.51 16 29.075; paint psubdiffcont  ;# VSS
-box values 16.31 29.385 20.9 29.555; paint psubdiffcont  ;# VSS
-box values 21.21 0.51 21.38 29.075; paint psubdiffcont  ;# VSS
+box values 0.51 0.03 28.1 0.2; paint psubdiffcont  ;# VSS
+box values 0.03 0.51 0.2 11.545; paint psubdiffcont  ;# VSS
+box values 0.51 11.855 15.52 12.025; paint psubdiffcont  ;# VSS
+box values 15.83 0.51 16 14.45; paint psubdiffcont  ;# VSS
+box values 16.31 14.76 28.1 14.93; paint psubdiffcont  ;# VSS
+box values 28.41 0.51 28.58 14.45; paint psubdiffcont  ;# VSS
 # viali
-box values 0.51 0.03 20.9 0.2; paint viali  ;# VSS
-box values 0.03 0.51 0.2 10.99; paint viali  ;# VSS
-box values 0.51 11.3 15.52 11.47; paint viali  ;# VSS
-box values 15.83 0.51 16 29.075; paint viali  ;# VSS
-box values 16.31 29.385 20.9 29.555; paint viali  ;# VSS
-box values 21.21 0.51 21.38 29.075; paint viali  ;# VSS
-box values 4.06 3.325 4.23 3.495; paint viali  ;# OUTN
-box values 4.06 6.015 4.23 6.185; paint viali  ;# OUTN
-box values 6.64 3.325 6.81 3.495; paint viali  ;# OUTP
-box values 6.64 6.015 6.81 6.185; paint viali  ;# OUTP
-box values 9.22 3.325 9.39 3.495; paint viali  ;# OUTP
-box values 9.22 6.015 9.39 6.185; paint viali  ;# OUTP
-box values 11.8 3.325 11.97 3.495; paint viali  ;# OUTN
-box values 11.8 6.015 11.97 6.185; paint viali  ;# OUTN
+box values 0.51 0.03 28.1 0.2; paint viali  ;# VSS
+box values 0.03 0.51 0.2 11.545; paint viali  ;# VSS
+box values 0.51 11.855 15.52 12.025; paint viali  ;# VSS
+box values 15.83 0.51 16 14.45; paint viali  ;# VSS
+box values 16.31 14.76 28.1 14.93; paint viali  ;# VSS
+box values 28.41 0.51 28.58 14.45; paint viali  ;# VSS
+box values 4.06 3.88 4.23 4.05; paint viali  ;# OUTN
+box values 6.64 3.88 6.81 4.05; paint viali  ;# OUTP
+box values 9.22 3.88 9.39 4.05; paint viali  ;# OUTP
+box values 11.8 3.88 11.97 4.05; paint viali  ;# OUTN
+box values 4.06 6.57 4.23 6.74; paint viali  ;# OUTN
+box values 6.64 6.57 6.81 6.74; paint viali  ;# OUTP
+box values 9.22 6.57 9.39 6.74; paint viali  ;# OUTP
+box values 11.8 6.57 11.97 6.74; paint viali  ;# OUTN
 # via1
-box values 2.725 2.925 2.985 3.185; paint via1  ;# TAIL
-box values 5.305 2.925 5.565 3.185; paint via1  ;# TAIL
-box values 7.885 2.925 8.145 3.185; paint via1  ;# TAIL
-box values 10.465 2.925 10.725 3.185; paint via1  ;# TAIL
-box values 13.045 2.925 13.305 3.185; paint via1  ;# TAIL
-box values 2.725 6.325 2.985 6.585; paint via1  ;# TAIL
-box values 5.305 6.325 5.565 6.585; paint via1  ;# TAIL
-box values 7.885 6.325 8.145 6.585; paint via1  ;# TAIL
-box values 10.465 6.325 10.725 6.585; paint via1  ;# TAIL
-box values 13.045 6.325 13.305 6.585; paint via1  ;# TAIL
-box values 4.015 4.025 4.275 4.285; paint via1  ;# OUTN
-box values 6.595 5.225 6.855 5.485; paint via1  ;# OUTP
-box values 9.175 5.225 9.435 5.485; paint via1  ;# OUTP
-box values 11.755 4.025 12.015 4.285; paint via1  ;# OUTN
-box values 4.015 1.435 4.275 1.695; paint via1  ;# INP
-box values 6.595 0.885 6.855 1.145; paint via1  ;# INN
-box values 9.175 0.885 9.435 1.145; paint via1  ;# INN
-box values 11.755 1.435 12.015 1.695; paint via1  ;# INP
-box values 4.015 8.365 4.275 8.625; paint via1  ;# INP
-box values 6.595 7.815 6.855 8.075; paint via1  ;# INN
-box values 9.175 7.815 9.435 8.075; paint via1  ;# INN
-box values 11.755 8.365 12.015 8.625; paint via1  ;# INP
-box values 7.885 10.04 8.145 10.3; paint via1  ;# TAIL
-box values 5.16 9.265 5.42 9.525; paint via1  ;# VBN
-box values 19.075 4.625 19.335 4.885; paint via1  ;# OUTN
-box values 17.875 4.625 18.135 4.885; paint via1  ;# OUTP
-box values 19.075 28.225 19.335 28.485; paint via1  ;# VDD
-box values 17.875 28.225 18.135 28.485; paint via1  ;# VDD
+box values 2.725 3.48 2.985 3.74; paint via1  ;# TAIL
+box values 5.305 3.48 5.565 3.74; paint via1  ;# TAIL
+box values 7.885 3.48 8.145 3.74; paint via1  ;# TAIL
+box values 10.465 3.48 10.725 3.74; paint via1  ;# TAIL
+box values 13.045 3.48 13.305 3.74; paint via1  ;# TAIL
+box values 2.725 6.88 2.985 7.14; paint via1  ;# TAIL
+box values 5.305 6.88 5.565 7.14; paint via1  ;# TAIL
+box values 7.885 6.88 8.145 7.14; paint via1  ;# TAIL
+box values 10.465 6.88 10.725 7.14; paint via1  ;# TAIL
+box values 13.045 6.88 13.305 7.14; paint via1  ;# TAIL
+box values 4.015 4.58 4.275 4.84; paint via1  ;# OUTN
+box values 6.595 5.78 6.855 6.04; paint via1  ;# OUTP
+box values 9.175 5.78 9.435 6.04; paint via1  ;# OUTP
+box values 11.755 4.58 12.015 4.84; paint via1  ;# OUTN
+box values 4.015 1.99 4.275 2.25; paint via1  ;# INP
+box values 6.595 1.44 6.855 1.7; paint via1  ;# INN
+box values 9.175 1.44 9.435 1.7; paint via1  ;# INN
+box values 11.755 1.99 12.015 2.25; paint via1  ;# INP
+box values 4.015 8.92 4.275 9.18; paint via1  ;# INP
+box values 6.595 8.37 6.855 8.63; paint via1  ;# INN
+box values 9.175 8.37 9.435 8.63; paint via1  ;# INN
+box values 11.755 8.92 12.015 9.18; paint via1  ;# INP
+box values 7.885 10.595 8.145 10.855; paint via1  ;# TAIL
+box values 5.16 9.82 5.42 10.08; paint via1  ;# VBN
+box values 17.875 13.6 18.135 13.86; paint via1  ;# LOAD_B0
+box values 20.275 13.6 20.535 13.86; paint via1  ;# LOAD_B0
+box values 20.275 5.18 20.535 5.44; paint via1  ;# LOAD_B1
+box values 22.675 5.18 22.935 5.44; paint via1  ;# LOAD_B1
+box values 22.675 13.6 22.935 13.86; paint via1  ;# LOAD_B2
+box values 25.075 13.6 25.335 13.86; paint via1  ;# LOAD_B2
+box values 19.075 12.9 19.335 13.16; paint via1  ;# LOAD_A0
+box values 21.475 12.9 21.735 13.16; paint via1  ;# LOAD_A0
+box values 21.475 5.88 21.735 6.14; paint via1  ;# LOAD_A1
+box values 23.875 5.88 24.135 6.14; paint via1  ;# LOAD_A1
+box values 23.875 12.9 24.135 13.16; paint via1  ;# LOAD_A2
+box values 26.275 12.9 26.535 13.16; paint via1  ;# LOAD_A2
+box values 25.075 5.18 25.335 5.44; paint via1  ;# VDD
+box values 26.275 5.18 26.535 5.44; paint via1  ;# VDD
+box values 19.075 5.18 19.335 5.44; paint via1  ;# OUTN
+box values 17.875 5.18 18.135 5.44; paint via1  ;# OUTP
+box values 7.37 0.27 7.63 0.53; paint via1  ;# VSS
 # via2
-box values 1.24 1.425 1.52 1.705; paint via2  ;# INP
-box values 1.24 8.355 1.52 8.635; paint via2  ;# INP
-box values 0.54 0.875 0.82 1.155; paint via2  ;# INN
-box values 0.54 7.805 0.82 8.085; paint via2  ;# INN
-box values 7.875 10.03 8.155 10.31; paint via2  ;# TAIL
-box values 7.875 2.915 8.155 3.195; paint via2  ;# TAIL
-box values 7.875 6.315 8.155 6.595; paint via2  ;# TAIL
+box values 1.24 1.98 1.52 2.26; paint via2  ;# INP
+box values 1.24 8.91 1.52 9.19; paint via2  ;# INP
+box values 0.54 1.43 0.82 1.71; paint via2  ;# INN
+box values 0.54 8.36 0.82 8.64; paint via2  ;# INN
+box values 7.875 10.585 8.155 10.865; paint via2  ;# TAIL
+box values 7.875 3.47 8.155 3.75; paint via2  ;# TAIL
+box values 7.875 6.87 8.155 7.15; paint via2  ;# TAIL
+box values 0.045 0.46 0.325 0.74; paint via2  ;# VBN
+box values 3.36 1.43 3.64 1.71; paint via2  ;# INN
+box values 5.36 1.98 5.64 2.26; paint via2  ;# INP
+box values 7.36 0.26 7.64 0.54; paint via2  ;# VSS
+box values 19.065 4.57 19.345 4.85; paint via2  ;# OUTN
+box values 15.36 5.77 15.64 6.05; paint via2  ;# OUTP
+box values 25.665 5.17 25.945 5.45; paint via2  ;# VDD
 
 # labels, ports in the subcircuit's order
-box values 18.605 28.355 18.605 28.355; label VDD c metal2
+box values 25.805 0.6 25.805 0.6; label VDD c metal3
 port make 1
-box values 0.115 0.115 0.115 0.115; label VSS c metal1
+box values 7.5 0.6 7.5 0.6; label VSS c metal3
 port make 2
-box values 1.38 4.755 1.38 4.755; label INP c metal3
+box values 5.5 0.6 5.5 0.6; label INP c metal3
 port make 3
-box values 0.68 4.755 0.68 4.755; label INN c metal3
+box values 3.5 0.6 3.5 0.6; label INN c metal3
 port make 4
-box values 16.33 5.355 16.33 5.355; label OUTP c metal2
+box values 15.5 0.6 15.5 0.6; label OUTP c metal3
 port make 5
-box values 16.33 4.155 16.33 4.155; label OUTN c metal2
+box values 19.205 0.6 19.205 0.6; label OUTN c metal3
 port make 6
-box values 0.53 9.395 0.53 9.395; label VBN c metal2
+box values 1.5 0.6 1.5 0.6; label VBN c metal3
 port make 7
-box values 8.66 3.055 8.66 3.055; label TAIL c metal2
+box values 8.66 3.61 8.66 3.61; label TAIL c metal2
 select clear
 box values 0 0 0 0

@@ -213,6 +213,14 @@ device msubckt sky130_fd_pr__nfet_01v8_lvt 2006 511 2007 512 l=150 w=200 "VSS" "
 """
 
 
+def test_a_mim_capacitor_is_read_and_joins_no_group():
+    cap = 'device csubckt sky130_fd_pr__cap_mim_m3_1 13482 40 13483 41 w=6000 l=6000 "None" "X" 0 0 "VBN" 0 0\n'
+    flat = layout_db.FlatLayout("x", 0.005)
+    layout_db.parse_ext(EXT + cap, flat)
+    assert [d.model for d in flat.devices].count("sky130_fd_pr__cap_mim_m3_1") == 0
+    assert len(flat.devices) == 3
+
+
 def test_resistor_width_is_read_from_its_ends():
     flat = layout_db.FlatLayout("x", 0.005)
     layout_db.parse_ext(EXT, flat)
@@ -230,7 +238,9 @@ def test_resistor_width_is_read_from_its_ends():
     'device msubckt sky130_fd_pr__nfet_01v8_lvt 1 2 3 4 l=150 "VSS" "INP" 300 0 "OUTN" 200 0 "TAIL" 200 0',
     'device msubckt sky130_fd_pr__nfet_01v8_lvt 1 2 3 4 l=150 w=200 "VSS" "INP" 300 0 "OUTN" two 0 "TAIL" 200 0',
     'equiv "OUTN"',
-], ids=["end_cut_short", "no_contact_length", "mos_without_w", "garbled_length", "equiv_one_name"])
+    'device csubckt sky130_fd_pr__cap_mim_m3_1 1 2 3 4 w=6000 l=6000 "None" "X" 0',
+], ids=["end_cut_short", "no_contact_length", "mos_without_w", "garbled_length", "equiv_one_name",
+        "capacitor_one_plate"])
 def test_garbled_extraction_line_fails(line):
     with pytest.raises(LayoutError, match="extraction line 4"):
         layout_db.parse_ext("timestamp 1\nversion 8.3\ntech sky130A\n" + line + "\n",
@@ -319,11 +329,12 @@ def test_clean_stage_passes(tmp_path):
 
 
 def cut_ring_left(layout):
-    """Cut 1 um out of the ring's left side, in every layer of it."""
-    left = [p for p in layout.paints if p.rect.x0 < floorplan.RING_METAL_NM
+    """Cut 1 um out of the ring's left side, in every layer of it (VBN's met2 runs over it, uncut)."""
+    left = [p for p in layout.paints if p.net == "VSS" and p.rect.x0 < floorplan.RING_METAL_NM
             and p.rect.y1 - p.rect.y0 > 10 * floorplan.RING_METAL_NM]
     assert left
     middle = (left[0].rect.y0 + left[0].rect.y1) // 2
+    middle -= middle % 5
     for paint in left:
         layout.paints.remove(paint)
         r = paint.rect
@@ -412,7 +423,8 @@ def resized(layout, name, factor):
     return layout
 
 
-@pytest.mark.parametrize("name, who", [("load_a", "A OUTN"), ("load_b", "B OUTP")], ids=["load_a", "load_b"])
+# each load is drawn as series segments; the one on the output net (load_a_0, load_b_0) carries its side
+@pytest.mark.parametrize("name, who", [("load_a_0", "A OUTN"), ("load_b_0", "B OUTP")], ids=["load_a", "load_b"])
 def test_load_two_percent_short_fails(tmp_path, name, who):
     found = check(tmp_path, resized(drawn(), name, 0.98))
     assert not found["load", "finger_size"].ok
@@ -459,7 +471,7 @@ def bridge(layout, layer, first, second, width=300):
 
 
 def test_shorted_outputs_still_judge_the_loads_sizes(tmp_path):
-    layout = resized(bridge(drawn(), "metal2", "OUTN", "OUTP"), "load_b", 0.98)
+    layout = resized(bridge(drawn(), "metal3", "OUTN", "OUTP"), "load_b_0", 0.98)
     found = check(tmp_path, layout)
     assert not found["cell", "extraction"].ok
     assert 'Ports "OUTN" and "OUTP" are electrically shorted' in found["cell", "extraction"].text

@@ -1,4 +1,4 @@
-"""Layout writer of lim_stage: script header, port labels, matched placement, size checks, Magic build."""
+"""Layout writer of lim_stage: script header, port labels and pins, matched placement, size checks, Magic build."""
 
 import dataclasses
 import os
@@ -11,7 +11,8 @@ import pytest
 
 from gauge import kit
 from gauge.design import stage
-from gauge.layout import writer
+from gauge.layout import lim_stage, writer
+from gauge.layout.generators import Rect
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "gauge layout lim_stage"
@@ -77,6 +78,58 @@ def test_every_port_has_one_label_on_metal_in_port_order():
             f"{port} at ({x}, {y}) lies on no {layer} of the top cell"
 
 
+def gap_nm(a: Rect, b: Rect) -> int:
+    return max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1, 0)
+
+
+def test_pins_lie_along_the_bottom_edge():
+    # lim_amp's convention: a met3 square of 800 nm a port at y 600 nm, 2 um apart, 1.5 um in from
+    # the sides, 0.4 um clear of other met3; no metal4
+    layout = writer.build("lim_stage", stage.lim_stage_sizing())
+    box = layout.extent()
+    assert (box.x0, box.y0) == (0, 0)
+    pins = layout.pins()
+    assert sorted(pins) == sorted(subckt_ports())
+    xs = sorted(pin.x for pin in pins.values())
+    assert xs[0] >= 1500 and xs[-1] <= box.x1 - 1500
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= 2000
+    for name, pin in pins.items():
+        assert (pin.layer, pin.y) == ("metal3", 600), name
+        square = Rect(pin.x - 400, 200, pin.x + 400, 1000)
+        assert any(p.layer == "metal3" and p.rect == square and p.net == name for p in layout.paints), name
+        assert all(gap_nm(p.rect, square) >= 400 for p in layout.paints
+                   if p.layer == "metal3" and p.net != name), name
+    assert not [p for p in layout.paints if p.layer == "metal4"]
+
+
+def test_outputs_reach_their_pins_by_one_met3_drop_from_their_bus():
+    layout = writer.build("lim_stage", stage.lim_stage_sizing())
+    pins = layout.pins()
+    for net in ("OUTP", "OUTN"):
+        square = Rect(pins[net].x - 400, 200, pins[net].x + 400, 1000)
+        drops = [p.rect for p in layout.paints if p.layer == "metal3" and p.net == net and p.rect != square]
+        buses = [p.rect for p in layout.paints if p.layer == "metal2" and p.net == net
+                 and p.rect.x1 - p.rect.x0 > 10000]
+        assert len(buses) == 1, net
+        # the via2's met3 square and one vertical from the bus down to the pin's centre
+        assert len(drops) == 2, drops
+        drop = max(drops, key=lambda r: r.y1 - r.y0)
+        assert drop.x1 - drop.x0 == 340 and drop.y0 < 600
+        assert drop.y1 - drop.y0 <= (buses[0].y0 + buses[0].y1) // 2 - 600 + 340
+
+
+@pytest.mark.parametrize("pitch, fits", [(3500, True), (3505, False)])
+def test_pins_that_do_not_fit_raise(monkeypatch, pitch, fits):
+    # VBN, INN, INP, VSS a pitch apart from 1.5 um: VSS's pin at 1.5 + 3 pitches must stay a pitch left of
+    # OUTP's, at 15.5 um between the pair's dummies and the bar
+    monkeypatch.setattr(lim_stage, "PIN_PITCH_NM", pitch)
+    if fits:
+        assert writer.build("lim_stage", stage.lim_stage_sizing()).pins()["OUTP"].x
+    else:
+        with pytest.raises(kit.SizeError, match="pins"):
+            writer.build("lim_stage", stage.lim_stage_sizing())
+
+
 def test_pair_units_share_one_centroid_in_a_symmetric_order():
     layout = writer.build("lim_stage", stage.lim_stage_sizing())
     sides = {role: layout.role(role) for role in ("pair_a", "pair_b")}
@@ -120,12 +173,41 @@ def test_matched_groups_and_the_tail_are_placed():
     sizing = stage.lim_stage_sizing()
     layout = writer.build("lim_stage", sizing)
     assert sum(d.fingers for d in layout.role("tail")) == sizing.tail_fingers
-    assert len(layout.role("load_a")) == len(layout.role("load_b")) == 1
+    assert len(layout.role("load_a")) == len(layout.role("load_b")) == lim_stage.PLAN.load_segments == 4
     assert layout.matched == {"pair": ("pair_a", "pair_b"), "load": ("load_a", "load_b")}
     for first, second in layout.matched.values():
         assert layout.role(first) and layout.role(second)
     for d in layout.devices:
         assert d.outline.x0 >= 0 and d.outline.y0 >= 0
+
+
+def test_load_segments_add_up_to_the_schematic_length():
+    sizing = stage.lim_stage_sizing()
+    layout = writer.build("lim_stage", sizing)
+    loads = sorted((d for d in layout.devices if d.row == "load"), key=lambda d: d.slot)
+    assert [d.role for d in loads] == ["load_dummy"] + ["load_b", "load_a"] * 4 + ["load_dummy"]
+    assert len({d.cell for d in loads}) == 1, "segments and dummies differ"
+    total_nm = sizing.load_l_um * 1000
+    for role in ("load_a", "load_b"):
+        assert abs(sum(d.cell.l_nm for d in layout.role(role)) - total_nm) <= 0.01 * total_nm
+
+
+def test_four_load_segments_give_the_least_area():
+    # the loads fold until they stand about as tall as the pair and tail; past 4 the width costs more
+    sizing = stage.lim_stage_sizing()
+    area = {}
+    for n in range(1, 7):
+        box = lim_stage.draw(sizing, dataclasses.replace(lim_stage.PLAN, load_segments=n)).extent()
+        area[n] = box.x1 * box.y1
+    assert min(area, key=area.get) == lim_stage.PLAN.load_segments
+    box = writer.build("lim_stage", sizing).extent()
+    assert (box.x1, box.y1) == (28610, 14960)
+
+
+@pytest.mark.parametrize("segments", [0, 2.0])
+def test_plan_with_a_garbled_segment_count_raises(segments):
+    with pytest.raises(kit.SizeError, match="load segments"):
+        lim_stage.draw(stage.lim_stage_sizing(), dataclasses.replace(lim_stage.PLAN, load_segments=segments))
 
 
 def test_size_outside_the_kit_raises_before_writing(tmp_path):

@@ -305,6 +305,12 @@ class FakeRuns:
         return self.data
 
 
+# the schematic's names (find_nodes on cells/lim_amp.spice); tests/test_extracted_names.py reads them from netlists
+SCHEMATIC_NODES = pb.Nodes(x="xdut.xloop.x", spd="xdut.xloop.spd", snd="xdut.xloop.snd", vbn="xdut.vbn",
+                           vbl="xdut.vbl", pg="xdut.pg", o1p="xdut.o1p", o1n="xdut.o1n",
+                           loop=("xdut.xloop.snd", "xdut.xloop.spd", "xdut.xloop.x"), flat=False)
+
+
 def record(peak_v, periods=1):
     t = np.linspace(0, periods * T, 101)
     return np.column_stack([t, peak_v * np.cos(2 * math.pi * t / T), np.zeros_like(t)])
@@ -315,7 +321,7 @@ def test_transient_off_the_rails_runs_again(monkeypatch, first):
     fake = FakeRuns([first, record(0.4)])
     monkeypatch.setattr(pb, "run_deck", fake.run_deck)
     monkeypatch.setattr(pb.spice, "read_wrdata", fake.read_wrdata)
-    setting = pb.Setting(Path("h.spice"), Path("c.spice"), 1.2, Path("."))
+    setting = pb.Setting(Path("h.spice"), Path("c.spice"), 1.2, Path("."), nodes=SCHEMATIC_NODES)
     wave = pb.transient(setting, "t", amp_v=3e-3, x0=0.5, slow={}, periods=1, delay_s=DELAY_S)
     assert np.max(wave.vd) == pytest.approx(0.4)
     assert "gminfactor=3" in fake.decks[1] and "gminfactor=3" not in fake.decks[0]
@@ -326,7 +332,7 @@ def test_transient_just_over_the_rails_on_every_try_fails(monkeypatch):
     fake = FakeRuns([record(over)] * len(pb.RETRY_OPTIONS))
     monkeypatch.setattr(pb, "run_deck", fake.run_deck)
     monkeypatch.setattr(pb.spice, "read_wrdata", fake.read_wrdata)
-    setting = pb.Setting(Path("h.spice"), Path("c.spice"), 1.2, Path("."))
+    setting = pb.Setting(Path("h.spice"), Path("c.spice"), 1.2, Path("."), nodes=SCHEMATIC_NODES)
     with pytest.raises(BenchError, match="no run on the rails"):
         pb.transient(setting, "t", amp_v=3e-3, x0=0.5, slow={}, periods=1, delay_s=DELAY_S)
     # just inside the margin is taken at once

@@ -176,7 +176,7 @@ def parse_mag(text: str, flat: FlatLayout) -> None:
 # "net" length attributes; a MOS's terminals are gate, source, drain, a resistor's its body
 # node and two ends. The kit gives res_xhigh_po_0p35 only l (its width is the model's), so a
 # resistor's width is read from the length of its two ends' contacts, the same as its body's
-DEVICE = re.compile(r'^device (msubckt|rsubckt) (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ ([^"]*)"([^"]*)"(.*)$')
+DEVICE = re.compile(r'^device (msubckt|rsubckt|csubckt) (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ ([^"]*)"([^"]*)"(.*)$')
 TERMINAL = re.compile(r'\s*"([^"]*)" (-?\d+) (\S+)')
 EQUIV = re.compile(r'^equiv "([^"]*)" "([^"]*)"$')
 
@@ -207,6 +207,12 @@ def parse_ext(text: str, flat: FlatLayout) -> None:
         found = DEVICE.match(line)
         if found is None:
             raise LayoutError(f"extraction line {number} not understood: {line[:80]!r}")
+        if found.group(1) == "csubckt":
+            # a MIM capacitor: read, and in no matched group; its two plates must be there
+            terms = terminals_of(found.group(7))
+            if terms is None or len(terms) < 2:
+                raise LayoutError(f"extraction line {number} lacks a capacitor's plates: {line[:80]!r}")
+            continue
         kind = "mos" if found.group(1) == "msubckt" else "res"
         params = dict(re.findall(r"\b(l|w)=(\d+)", found.group(5)))
         terms = terminals_of(found.group(7))

@@ -82,6 +82,11 @@ class S1Sizing:
             raise kit.SizeError(f"{self.name}: a device with no fingers")
         return self
 
+    def matched_groups(self) -> tuple[stage.MatchedGroup, ...]:
+        """The groups that the layout draws matched and the layer check judges."""
+        return (stage.MatchedGroup("pair", self.pair_device, ("INP", "INN"), "VSS", True),
+                stage.MatchedGroup("load", self.load_device, ("OUTN", "OUTP"), "VSS", False))
+
 
 @dataclass(frozen=True)
 class LoopSizing:
@@ -157,6 +162,13 @@ class LoopSizing:
                                 f"{LOOP_AREA_BUDGET_UM2:.0f} um2")
         return self
 
+    def matched_groups(self) -> tuple[stage.MatchedGroup, ...]:
+        """The groups told apart by their gates: the integrator's pair, its pfet mirrors (PA's diode and
+        copy against PB's) and the feedback pair; the nfet mirror and the cascodes share one gate each"""
+        return (stage.MatchedGroup("int_pair", self.int_device, ("SPD", "SND"), "VSS", True),
+                stage.MatchedGroup("int_mirror", self.int_pfet, ("PA", "PB"), "VDD", True),
+                stage.MatchedGroup("fb_pair", self.fb_device, ("X", "VBN"), "VSS", True))
+
 
 @dataclass(frozen=True)
 class BiasSizing:
@@ -200,6 +212,11 @@ class BiasSizing:
             raise kit.SizeError(f"{self.name}: a device with no fingers")
         return self
 
+    def matched_groups(self) -> tuple[stage.MatchedGroup, ...]:
+        """None that the layer check can tell apart: M1 and M2 share VBN, M3 and M4 share PG (ratioed mirrors,
+        drawn interdigitated with dummies all the same)."""
+        return ()
+
 
 @dataclass(frozen=True)
 class LimAmpSizing:
@@ -213,6 +230,10 @@ class LimAmpSizing:
         for part in (self.s1, self.stage, self.loop, self.bias):
             part.check()
         return self
+
+    def matched_groups(self) -> tuple[stage.MatchedGroup, ...]:
+        """The top cell draws no device: its parts' groups are judged in their own cells."""
+        return ()
 
 
 # --- the bias -------------------------------------------------------------------------------
@@ -492,7 +513,7 @@ def size_loop(table, bias: BiasSizing, s1_out_ohm: float, gain_234: float,
     loop = LoopSizing(
         name="offset_loop", sense_ra_l_um=380.0, sense_rb_l_um=40.0, int_pair_l_um=20.0,
         int_pair_fingers=2, int_mirror_l_um=20.0, int_mirror_units=3, int_nmirror_units=2, int_cascode_l_um=2.0, int_tail_units=10, casc_bias_units=4,
-        cap_mim_w_um=30.0, cap_mim_l_um=30.0, cap_mim_m=3, fb_device="nfet_03v3_nvt", fb_l_um=0.9, fb_fingers=1, fb_tail_units=1,
+        cap_mim_w_um=30.0, cap_mim_l_um=30.0, cap_mim_m=3, fb_device="nfet_03v3_nvt", fb_l_um=0.9, fb_fingers=2, fb_tail_units=1,
         fb_rdeg_l_um=100.0, f_hp_target_hz=target_hz)
     # f_hp falls with R_deg about as 1 / R_deg: a few fixed-point steps
     for _ in range(SOLVE_STEPS):

@@ -1,13 +1,14 @@
-"""A small Magic Tcl emitter: kit devices by their generators, painted boxes and labels, in nm."""
+"""A small Magic Tcl emitter: kit devices by their generators, subcells, painted boxes and labels, in nm."""
 
 from dataclasses import dataclass, field
 
-from gauge.layout.generators import Mos, Rect, Res, um
+from gauge.layout.generators import Mim, Mos, Rect, Res, um
 
 # Magic's sky130A names of the layers that the writer paints, in painting order:
 # contacts last, so that no later paint of a residue layer lands on them
-LAYERS = ("psubdiff", "locali", "metal1", "metal2", "metal3", "psubdiffcont", "viali", "via1", "via2")
-METALS = ("locali", "metal1", "metal2", "metal3")
+LAYERS = ("nwell", "psubdiff", "nsubdiff", "locali", "metal1", "metal2", "metal3", "metal4", "rmetal3",
+          "psubdiffcont", "nsubdiffcont", "viali", "via1", "via2", "via3")
+METALS = ("locali", "metal1", "metal2", "metal3", "metal4")
 
 # half a grid step: Magic prints box values in um, rounded
 OUTLINE_TOLERANCE_UM = 0.0025
@@ -18,7 +19,7 @@ class Placed:
     """A device as placed: its role in the cell, origin (the outline's centre) and fingers."""
     name: str
     role: str                   # pair_a, pair_b, dummy, tail, load_a, load_b, load_dummy
-    cell: Mos | Res
+    cell: Mos | Res | Mim
     x: int
     y: int
     fingers: int
@@ -36,6 +37,17 @@ class Placed:
     @property
     def y_um(self) -> float:
         return self.y / 1000
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A subcell built before this one (build/mag), its bounding box's lower left at (x, y)."""
+    name: str
+    cell: str
+    x: int
+    y: int
+    width: int                  # the subcell's bounding box as its own layout drew it
+    height: int
 
 
 @dataclass(frozen=True)
@@ -60,6 +72,7 @@ class Layout:
     devices: list[Placed] = field(default_factory=list)
     paints: list[Paint] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
+    instances: list[Instance] = field(default_factory=list)
     # matched group (the sizing's name) -> the two roles drawn to match
     matched: dict[str, tuple[str, str]] = field(default_factory=dict)
 
@@ -68,6 +81,12 @@ class Layout:
             raise ValueError(f"{self.cell}: two devices named {device.name}")
         self.devices.append(device)
         return device
+
+    def instance(self, inst: Instance) -> Instance:
+        if any(i.name == inst.name for i in self.instances):
+            raise ValueError(f"{self.cell}: two instances named {inst.name}")
+        self.instances.append(inst)
+        return inst
 
     def paint(self, layer: str, rect: Rect, net: str) -> None:
         if layer not in LAYERS:
@@ -83,6 +102,19 @@ class Layout:
 
     def role(self, role: str) -> list[Placed]:
         return [d for d in self.devices if d.role == role]
+
+    def extent(self) -> Rect:
+        """The bounding box that Magic gives the cell: its paint, its devices' outlines and its subcells."""
+        rects = [p.rect for p in self.paints] + [d.outline for d in self.devices]
+        rects += [Rect(i.x, i.y, i.x + i.width, i.y + i.height) for i in self.instances]
+        if not rects:
+            raise ValueError(f"{self.cell}: nothing drawn")
+        return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects),
+                    max(r.x1 for r in rects), max(r.y1 for r in rects))
+
+    def pins(self) -> dict[str, Label]:
+        """Each port's label, by name."""
+        return {lab.text: lab for lab in self.labels if lab.port}
 
 
 def box(rect: Rect) -> str:
@@ -114,8 +146,12 @@ def render(layout: Layout, command: str, title: str) -> str:
         outline = d.outline
         params = " ".join(f"{k} {v}" for k, v in d.cell.params())
         where = f" {d.row} slot {d.slot}" if d.row else ""
-        size = (f"{d.fingers} finger{'s' * (d.fingers != 1)}" if isinstance(d.cell, Mos)
-                else f"l {um(d.cell.l_nm)} um")
+        if isinstance(d.cell, Mos):
+            size = f"{d.fingers} finger{'s' * (d.fingers != 1)}"
+        elif isinstance(d.cell, Res):
+            size = f"l {um(d.cell.l_nm)} um"
+        else:
+            size = f"{um(d.cell.w_nm)} x {um(d.cell.l_nm)} um"
         lines += [
             f"# {d.name}: {d.role}{where}, {size}",
             f"box values {um(outline.x0)} {um(outline.y0)} {um(outline.x0)} {um(outline.y0)}",
@@ -123,6 +159,24 @@ def render(layout: Layout, command: str, title: str) -> str:
             f"expect_outline {d.name} {{{um(outline.x0)} {um(outline.y0)} {um(outline.x1)} {um(outline.y1)}}}",
         ]
     lines.append("")
+    if layout.instances:
+        lines += ["# subcells from build/mag: each must have the size the floorplan placed",
+                  "proc place_cell {cell inst x y want_w want_h} {",
+                  "    box values $x $y $x $y",
+                  "    getcell $cell child ll",
+                  "    identify $inst",
+                  "    set got [box values]",
+                  "    set w [expr {[lindex $got 2] - [lindex $got 0]}]",
+                  "    set h [expr {[lindex $got 3] - [lindex $got 1]}]",
+                  "    select clear",
+                  f"    if {{abs($w - $want_w) > {OUTLINE_TOLERANCE_UM} || abs($h - $want_h) > {OUTLINE_TOLERANCE_UM}}} {{",
+                  '        error "$inst: $cell is $w x $h um, the floorplan expects $want_w x $want_h"',
+                  "    }",
+                  "}"]
+        for inst in layout.instances:
+            lines.append(f"place_cell {inst.cell} {inst.name} {um(inst.x)} {um(inst.y)} "
+                         f"{um(inst.width)} {um(inst.height)}")
+        lines.append("")
     # layer by layer, in LAYERS order
     for layer in LAYERS:
         shapes = [p for p in layout.paints if p.layer == layer]

@@ -2,10 +2,14 @@
 
 from pathlib import Path
 
-from gauge.layout import lim_stage, magic
+from gauge.layout import lim_amp, lim_bias, lim_stage, magic, offset_loop, s1_stage
 
 FLOORPLANS = {
     "lim_stage": lim_stage,
+    "s1_stage": s1_stage,
+    "offset_loop": offset_loop,
+    "lim_bias": lim_bias,
+    "lim_amp": lim_amp,
 }
 
 

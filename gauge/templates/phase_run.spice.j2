@@ -31,8 +31,10 @@ cloadn outn 0 20f
 * the run's own tolerances
 .options {{ options }}
 {% endif %}
-.nodeset v(outp)={vdd-0.2} v(outn)={vdd-0.2} v(xdut.xloop.spd)={vdd-0.2} v(xdut.xloop.snd)={vdd-0.2}
-+ v(xdut.o1p)={vdd-0.3} v(xdut.o1n)={vdd-0.3} v(xdut.vbn)=0.6 v(xdut.pg)={vdd-0.78} v(xdut.vbl)=0.33
+{# node names as the netlist spells them (gauge.phase_bench.find_nodes): xdut.xloop.x in the schematic's hierarchy,
+   xdut.xloop_x in signoff's flat extracted netlist #}
+.nodeset v(outp)={vdd-0.2} v(outn)={vdd-0.2} v({{ nodes.spd }})={vdd-0.2} v({{ nodes.snd }})={vdd-0.2}
++ v({{ nodes.o1p }})={vdd-0.3} v({{ nodes.o1n }})={vdd-0.3} v({{ nodes.vbn }})=0.6 v({{ nodes.pg }})={vdd-0.78} v({{ nodes.vbl }})=0.33
 {% if ic %}
 
 * the loop's state: its capacitor's node and its integrator's nA nodes, held for the operating point at
@@ -64,7 +66,7 @@ foreach gmin_factor 2 3 5
   op
   let lo = -0.05
   let hi = v(vdd) + 0.05
-  let inside = (v(outp) gt lo) & (v(outp) lt hi) & (v(outn) gt lo) & (v(outn) lt hi) & (v({{ x_node }}) gt lo) & (v({{ x_node }}) lt hi) & (v(xdut.xloop.spd) lt hi) & (v(xdut.xloop.snd) lt hi)
+  let inside = (v(outp) gt lo) & (v(outp) lt hi) & (v(outn) gt lo) & (v(outn) lt hi) & (v({{ nodes.x }}) gt lo) & (v({{ nodes.x }}) lt hi) & (v({{ nodes.spd }}) lt hi) & (v({{ nodes.snd }}) lt hi)
   if inside
     set op_ok = 1
     break
@@ -77,7 +79,7 @@ end
 {% else %}
 tran {{ "%.4g" % (max_step_s / 10) }} {{ "%.9e" % tstop_s }} 0 {{ "%.4g" % max_step_s }}
 let vd = v(outp) - v(outn)
-let vx = v({{ x_node }}) - v({{ vbn_node }})
+let vx = v({{ nodes.x }}) - v({{ nodes.vbn }})
 wrdata {{ wave_file }} vd vx{% for node in save_nodes %} v({{ node }}){% endfor %}
 
 {% endif %}
