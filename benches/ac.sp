@@ -23,8 +23,10 @@ cloadn outn 0 20f
 * the kit's poly resistors have non-physical solutions at kV (unbounded voltage coefficient), which a direct Newton
 * step from the default start can reach through the loop's sense divider: start gmin stepping near the op instead
 .options noopiter gminfactor=2
-* (no node of the loop's integrator here: the short_offset_cap fault removes X, and this bench must still run)
-.nodeset v(outp)={vdd-0.2} v(outn)={vdd-0.2} v(xdut.xloop.spd)={vdd-0.2} v(xdut.xloop.snd)={vdd-0.2}
+* Only nets that lim_amp's top cell labels: under a layout fault (open_tail) the extracted netlist names no other,
+* and ngspice stops on a .nodeset of a node that is not there ('.nodeset syntax error'). So no node of the loop
+* here (the sense divider's SPD and SND, X); the rails check below sends a false op back
+.nodeset v(outp)={vdd-0.2} v(outn)={vdd-0.2}
 + v(xdut.o1p)={vdd-0.3} v(xdut.o1n)={vdd-0.3} v(xdut.vbn)=0.6 v(xdut.pg)={vdd-0.78} v(xdut.vbl)=0.33
 
 .control
@@ -49,8 +51,6 @@ foreach gmin_factor 2 3 5
 end
 * ngspice only warns of a .nodeset on a node that is not there, and runs on without it: reading the .nodeset's
 * nodes that the guard above does not read makes a missing one (a net renamed in an extracted netlist) void the run.
-* Not the sense divider's SPD and SND: under a layout fault only nets labelled in lim_amp's top cell keep their
-* names, and this bench must still run there
 let nodeset_nodes = v(xdut.vbl)
 let idd = -i(vdd) * 1e6
 set idd_v = "$&idd"

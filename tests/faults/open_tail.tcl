@@ -1,10 +1,13 @@
 # open_tail: deliberate test bug. Opens S1's tail current source in the built layout: the metal-1 stubs
 # that tie the tail's sources up to the p-tap ring (VSS) are cut just above the device, so its sources float
-# and S1 carries no current (design review R6). Edits build/mag/s1_stage.mag and writes the GDS of s1_stage
-# and of lim_amp again. Run by signoff's fault check on its copy of the project, from the copy's root.
+# and S1 carries no current (design review R6). Writes the GDS of s1_stage and of lim_amp again from the edited
+# cell in memory; the .mag files are left as they are (lim_amp.mag names its parts' folder by the absolute path
+# of the tree that built it, which in a copy of the project is the original's). Run by signoff's fault check on
+# its copy of the project, from the copy's root.
 cd build/mag
 units microns
 snap internal
+load lim_amp
 load s1_stage
 # the tail's outline, from its instance; the source stubs cross the band 50..350 nm above it, where
 # s1_stage draws no other metal 1 (gauge/layout/lim_stage.py: sources up to the ring)
@@ -21,7 +24,6 @@ set y1 [lindex $outline 3]
 box values $x0 [expr {$y1 + 0.05}] $x1 [expr {$y1 + 0.35}]
 erase metal1
 select clear
-save s1_stage
 gds write ../gds/s1_stage.gds
 load lim_amp
 gds write ../gds/lim_amp.gds
