@@ -26,8 +26,10 @@ First review
        the ac bench's f_hp_khz and the row loop_hp, 0.085..0.194 kHz at the five
        corners on the schematic (``signoff run signoff/lim_amp.toml``); the
        loop's area 4048 um2 (``tests/test_lim_amp.py``: just over the budget
-       raises); leakage at 85 C in *lim_amp* (``make lim-amp-hand``)
-     - built at schematic level; the row waits for the layout
+       raises); leakage at 85 C in *lim_amp* (``make lim-amp-hand``); on the
+       extracted netlist 0.079..0.174 kHz (``.ci/run`` on a clean clone of
+       677114d; *lim_amp*, "Layout")
+     - built and laid out; loop_hp met after extraction
    * - R2
      - a residual input offset moves the edge by asin(Vr / 3 mV); size the loop from phase_mismatch
      - row phase_mismatch, 20 samples; the study's per-sample prediction; the
@@ -51,14 +53,25 @@ First review
    * - R5
      - short_offset_cap cannot fail gain on a symmetric netlist
      - the ac bench's 3 mV DC input offset; fault short_offset_cap, a bridge
-       across the loop's capacitor, caught by spec:gain (10.6..26.7 dB) in
-       ``signoff run signoff/lim_amp.toml``
-     - built
+       across the loop's capacitor in the template and in the loop's floorplan
+       (a metal-3 resistor body, so the faulted layout still matches its
+       schematic: LVS of the patched loop passes); caught by spec:gain on the
+       schematic (10.6..26.7 dB); signoff's faults check on the extracted
+       netlist had not run when this was written (``.ci/run`` on a clean clone
+       of 677114d was still in its spec check)
+     - built; the check after extraction open
    * - R6
      - open_tail cannot fail a current row that has only a maximum
-     - row current_min (22.1 uA: the lowest prediction less 15 %), met on the
-       schematic at 25.03 uA least; fault open_tail on the built layout
-     - row built; the fault comes with the lim_amp layout
+     - row current_min (22.1 uA: the lowest prediction less 15 %), met after
+       extraction at 24.91 uA least (ss_hot); faults open_tail_current and
+       open_tail_gain: ``tests/faults/open_tail.tcl`` cuts S1's tail sources
+       from VSS in the built layout, and the ac bench reads only nets that the
+       top cell labels; on the faulted extraction 15.07..16.61 uA and
+       -64.9..-62.9 dB at the five corners (``signoff sim signoff/lim_amp.toml
+       ac`` on a copy with the fault's build run in it, commit 7db1469), so both
+       rows fail; signoff's faults check itself had not run on 7db1469 when this
+       was written (*lim_amp*, "Benches, rows and faults")
+     - built; the faults check open
    * - R7
      - the phase bench as first written costs 9.4 CPU-hours a run
      - cosine onset; 40 ns steps with 3 ns breakpoints in a window around each
@@ -66,15 +79,17 @@ First review
        the bench's own measuring runs at tt, 3 and 300 mV, 0.0012 deg at most
        (``doc/runs/amplitude_phase/reference.py``); a linear RC of known phase,
        within 0.00002 deg (``rc_check.py``); tolerances in ``tolerance.py``
-     - built; a run takes about 5 min on the schematic, over case 4's 2 min
-       (pending list)
+     - built; a run takes about 5 min on the schematic and 19..20 min at the
+       corners on the extracted netlist with eight at once (``.ci/run`` on a
+       clean clone of 677114d), over case 4's 2 min (pending list,
+       study:phase-bench-time)
    * - R8
      - each amplitude is measured before the loop settles
      - each amplitude from the loop's large-signal steady state (a settling run
        that carries every loop node's state from the amplitude before, a move
        of V(X) to the steady state that its net change implies, then the
        measuring run); row phase_settled, drift_deg at most 0.01 deg
-     - built; phase_settled met on the schematic (drift_deg 0.0002..0.0020 deg at the five corners; ``signoff run signoff/lim_amp.toml``)
+     - built; phase_settled met on the schematic (drift_deg 0.0002..0.0020 deg at the five corners; ``signoff run signoff/lim_amp.toml``) and after extraction (0.0003..0.0030 deg; ``.ci/run`` on a clean clone of 677114d)
    * - R9
      - noise densities on the full table grid cost 68 min a corner
      - noise on the sub-grid VSB = 0, VDS = vdd/2 in the same deck, which keeps ngspice's default SPARSE solver (``tests/test_tables.py`` holds the deck to it); the benchmark in *Device tables* gives the sub-grid's time
@@ -85,8 +100,15 @@ First review
        at its operating point within 20 us (without its start-up device the
        reference leaves its zero state on leakage, 78 us to 32 ms later); fault
        no_startup caught by spec:startup at every corner; row startup_off
-       (0.0038 nA at most) in ``signoff run signoff/lim_amp.toml``
-     - built at schematic level
+       (0.0038 nA at most) in ``signoff run signoff/lim_amp.toml``; the patch
+       removes the device from the bias's floorplan too, and the bench reads
+       its current on a bench-side copy (the extracted netlist renumbers
+       devices); after extraction started at every corner, settle 4.58..8.83
+       ms, start-up device 0.0038 nA at most (``signoff sim
+       signoff/lim_amp.toml startup`` on 7db1469); the fault's check after
+       extraction had not run when this was written (LVS of the patched bias
+       passes)
+     - built and laid out; the faults check open
 
 A second fact about the kit came up while the stage was sized: instances of
 nfet_01v8_lvt and pfet_01v8_lvt with 1 um fingers and a total W of 4 to 7 um
@@ -159,7 +181,8 @@ phase_step benches (*Amplitude to phase*).
      - rows startup (locked) and startup_settle (startup.settle_ms at most
        10 ms): the start-up bench's four runs, 4.35..8.40 ms at the five
        corners on the schematic, with the loop's capacitor on VBN (from VSS
-       the loop's node took 24..36 ms); pending until the layout
+       the loop's node took 24..36 ms); 4.58..8.83 ms after extraction
+       (``signoff sim signoff/lim_amp.toml startup`` on 7db1469); met
    * - 4
      - Five minutes a phase run and 25 runs a sign-off on two cores take
        62.5 minutes, over the 60 minutes that the whole CI run may take.
@@ -168,8 +191,8 @@ phase_step benches (*Amplitude to phase*).
      - One phase run takes at most 2 minutes on the extracted netlist (25
        minutes on two cores), and every other CI step gets a share of the
        rest (below).
-     - the phase bench's time: 4.5..4.9 min a run at the corners and 4.6..11.3 min in the samples on the schematic, eight runs at once on 8 CPUs (*Amplitude to phase*, "Time a run"); over the 2 minutes, on the pending
-       list under row phase
+     - the phase bench's time: 4.5..4.9 min a run at the corners and 4.6..11.3 min in the samples on the schematic, eight runs at once on 8 CPUs (*Amplitude to phase*, "Time a run"); on the extracted netlist 19..20 min at the corners, the netlist reduced exactly first (*lim_amp*, "Layout"); over the 2 minutes, on the pending
+       list (study:phase-bench-time)
 
 Review of what had landed
 -------------------------
@@ -227,6 +250,14 @@ draw of faults was run on lim_stage's layout. Each finding was repaired.
 
 CI time budget
 --------------
+
+With lim_amp laid out, ``.ci/run`` on a clean clone of commit 677114d (empty
+HOME, 8 CPUs) passed its tests (491 in 8 min 36 s), the layer check, the proof
+and lim_amp's DRC, LVS, pex and rebuilt checks within 15 min; its spec check then
+ran the phase bench at 19..20 min a corner and 32..47 min a mismatch sample,
+eight at a time, and phase_step after it: about three hours in all, over the 60
+min below and the 120 min hard limit (pending list, study:phase-bench-time;
+*lim_amp*, "CI time").
 
 The whole of ``.ci/run`` must end within 60 minutes on two cores. The shares
 below are the budget that each part is built to; each is replaced by its

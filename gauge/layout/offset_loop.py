@@ -6,8 +6,9 @@
                 at its VDD end and a dummy of its own at its signal end. Under them the l = 2 um row:
                 casc_p, casc_bias_b, the n cascode's replica source chained into casc_bias_a, casc_pc
     nfet block  p-tap ring on VSS. The pair in two crossed rows (A B over B A about one IT column, a dummy
-                at each end), right-aligned; on their left the feedback pair, A B B A in one row of split
-                fingers with dummies, its buses to R_deg and to its tails. Below: R2, the tails, the replica
+                at each end), right-aligned; on their left the feedback pair, A B B A in one row with
+                dummies (fb_fingers = 2: one finger each; fb_fingers = 1: split fingers, below), its buses
+                to R_deg and to its tails. Below: R2, the tails, the replica
                 cascode and casc_n at the ND end of the nfet mirror (one diffusion ND .. VSS .. NA); R1, the
                 VCP sink, the replica mirror (its VSS column under the mirror's) and the integrator's tail
                 (its IT column under the pair's). R_deg stands in a strip down the block's left side
@@ -19,9 +20,10 @@
 Wiring: met1 at the devices, met2 along x, met3 lines along y. X's line runs beside VBN's on the left; the
 outputs rise apart from it (FN, FP right of the feedback pair, SP, SN at the divider's ends), and no output
 or supply wire crosses X's lane over the feedback pair's gates.
-The feedback pair's side of fb_fingers = 1 is drawn as two parallel fingers of half the width, so that the
-pair can stand A B B A; netgen joins parallel fingers (their widths add). The narrower fingers lie elsewhere
-in the model's width range than the schematic's one: the extracted pair needs more VGS for its current.
+A sizing with fb_fingers = 1 would have each side drawn as two parallel fingers of half the width, so that the
+pair can stand A B B A; netgen joins parallel fingers (their widths add), but the narrower fingers lie elsewhere
+in the model's width range than the schematic's one and carry 0.73 times the current at the same VGS, which is
+why the sizing has fb_fingers = 2.
 """
 
 from dataclasses import dataclass, field

@@ -21,8 +21,8 @@ from gauge import wiring  # noqa: E402
 POLES_MHZ = {"S1": 95.6, "S2": 24.2, "S3": 23.6, "S4": 41.7}
 LOAD_KOHM = {"S1": 48.91, "S2": 149.08, "S3": 149.08, "S4": 149.08}
 NODES = {"S1": ("o1p", "o1n"), "S2": ("o2p", "o2n"), "S3": ("o3p", "o3n"), "S4": ("OUTP", "OUTN")}
-BW_SCHEMATIC_MHZ = 12.70
-BW_EXTRACTED_MHZ = 8.1845          # signoff sim signoff/lim_amp.toml ac, tt, on the extracted netlist
+BW_SCHEMATIC_MHZ = 12.701          # signoff sim signoff/lim_amp.toml ac --schematic, tt, on the same cells
+BW_EXTRACTED_MHZ = 7.986632          # .ci/run on a clean clone of 677114d: its signoff run's ac bench, tt, extracted
 
 
 def chain_bw_mhz(poles: list[float]) -> float:

@@ -7,7 +7,11 @@ Sections II and III-A). This page measures lim_amp's curve at schematic level wi
 the phase and phase_step benches, explains each term with a hand model that the
 tool evaluates from its sizing (`gauge.predict.phase_curve`), and names what sets
 the rows that are missed. The plan's study is *schema-gauge: architecture*,
-section 2, "The amplitude-to-phase study"; the benches are its section 4.
+section 2, "The amplitude-to-phase study"; the benches are its section 4. Since
+lim_amp has a layout, signoff runs these benches on the extracted netlist; those
+figures (var_deg 0.257..0.444 deg at the corners, where the schematic gave
+0.146..0.177) and what extraction moved are in *lim_amp*, "Layout". This page
+keeps the schematic's runs.
 
 The rows (specification and the project's own, `signoff/lim_amp.toml`):
 

@@ -6,8 +6,9 @@
 own bias (`lim_bias`). Its ports are `VDD VSS INP INN OUTP OUTN`. This page
 gives the circuit and its choices, the tool's predictions against the schematic
 at every corner, the benches, rows and faults, the reason S1 is a native pair,
-the leakage of the loop's nA nodes at 85 C, and hand calculations at tt. It is
-at schematic level: the rows wait for the layout (pending list).
+the leakage of the loop's nA nodes at 85 C, hand calculations at tt, and the
+layout: floorplan, area, the outputs' wiring, and every row as predicted, on the
+schematic and on the extracted netlist ("Layout").
 
 All figures below are from the generated cells as they stood for these runs
 (every multiplied MOS instance carries mult = m, so that the kit's mismatch,
@@ -155,12 +156,16 @@ corner (its `spec/values.csv`). Each cell: predicted / simulated (error).
 
 ## Benches, rows and faults
 
-Each bench is a plain ngspice deck in `benches/`; signoff runs each on the
-schematic at the five corners (the offset bench with 100 mismatch samples, the
-psrr bench with 20) and holds the figures to the rows as ROW/schematic until
-lim_amp has a layout. From `signoff run signoff/lim_amp.toml` (its spec check
-27 min on this machine's 8 CPUs with the phase benches of *Amplitude to
-phase*, which take most of it; these five benches about 2 min):
+Each bench is a plain ngspice deck in `benches/`; signoff runs each at the five
+corners (the offset bench with 100 mismatch samples, the psrr bench with 20),
+on the extracted netlist since lim_amp has a layout ("Layout" gives those
+figures). The table below is the schematic's, from `signoff run
+signoff/lim_amp.toml` before the layout (its spec check 27 min on this
+machine's 8 CPUs with the phase benches of *Amplitude to phase*, which take
+most of it; these five benches about 2 min). The start-up bench now reads the
+start-up device's current on a bench-side copy of it whose gate and drain
+follow SU and PG (the extracted netlist renumbers devices, so the device's own
+probe cannot reach it): 0.3529 pA at tt from both, on the schematic (a scratch deck that read both in one run).
 
 | bench | prints | on the schematic |
 |---|---|---|
@@ -182,8 +187,9 @@ Faults (signoff's faults check, in the same run):
 
 | fault | planted | caught by |
 |---|---|---|
-| short_offset_cap | a metal-3 bridge across the loop's capacitor, X to VBN (patch to the template) | spec:gain: 10.6..26.7 dB at the five corners (scratch runs of the ac bench on the faulted netlist) |
-| no_startup | the start-up device removed (patch to the template) | spec:startup: started 0 at every corner, the bias not up at 20 us |
+| short_offset_cap | a metal-3 bridge across the loop's capacitor, X to VBN (patch to the template, and to the loop's floorplan, where the bridge is a metal-3 resistor body of 2 x 1.14 um, so that the layout still matches) | spec:gain: 10.6..26.7 dB at the five corners on the schematic (scratch runs of the ac bench on the faulted netlist) |
+| no_startup | the start-up device removed (patch to the template and, since the layout, to the bias's floorplan, so that the layout still matches) | spec:startup: started 0 at every corner, the bias not up at 20 us |
+| open_tail_current, open_tail_gain | S1's tail source opened in the built layout: `tests/faults/open_tail.tcl` cuts the metal-1 stubs that tie the tail's sources to the ring, and writes s1_stage's and lim_amp's GDS again (design review R6) | spec:current_min and spec:gain, one entry each: on the faulted extraction 15.07..16.61 uA and -64.9..-62.9 dB at the five corners (`signoff sim signoff/lim_amp.toml ac` on a copy of the project with the fault's build run in it, commit 7db1469). The script of commit 677114d edited S1 in the copy's `.mag` and then loaded lim_amp, whose `.mag` names the folder of the tree that built it, so Magic went back to the unedited S1 and wrote the same GDS: its faults check could not catch the fault. 7db1469 writes both GDS files from the edited cell in memory, and the ac deck sets `.nodeset` only on nets that the top cell labels (under the fault ngspice stopped on the loop's SPD) |
 
 Every deck guards against a false operating point: ngspice's dynamic gmin
 stepping can land on the kit resistors' non-physical branch (the sense divider
@@ -199,6 +205,284 @@ found an op with O3N at 279 V, X at 1.175 V and the output at -357 mV that the
 outputs, X, VBN and PG alone let pass (and a transient from it stayed there).
 These settings were found run by run on this netlist; they are not shown to
 hold for another.
+
+## Layout
+
+![lim_amp's layout](img/lim_amp_layout.png)
+
+*lim_amp as `make layout` builds it from the committed scripts (commit
+677114d), drawn by `doc/runs/lim_amp_layout/render.py` in the kit's KLayout
+colours: on top S1 (its pair on the left, its loads on the right) and S2, S3,
+S4 along the signal, the outputs at the right end; under them the routing
+channel; at the bottom the bias (left, framed) and the offset loop, its pfet
+and nfet blocks over its three MIM capacitors and, on its right, the sense
+divider.*
+
+Every part is drawn by the tool as Magic Tcl through the kit's device
+generators: `gauge/layout/lim_stage.py` draws lim_stage and S1 (one drawing
+function, each cell's own plan), `offset_loop.py`, `lim_bias.py`, and
+`lim_amp.py` the top cell, which places the parts' built views and routes
+between them. `make layout` writes each script under `build/layout/` (the
+committed copies in `layout/` are compared by signoff's rebuilt check) and
+builds it with Magic, the parts before the top.
+
+The floorplan (*schema-gauge: architecture*, section 5):
+
+- S1..S4 in a row along the signal, the outputs on the far side; under the row
+  a channel of metal-3 tracks, one a net (nets whose spans do not meet share a
+  track; VDD and VSS 0.8 um wide; the nets of the parts below on the lower
+  tracks); the bias at the left end below the channel and the loop to its
+  right, its capacitor block at the bottom, away from the channel.
+- Every part brings each port to an 800 nm metal-3 pin on the edge that faces
+  the channel (the bias's on its bottom edge, reached over it); the top drops a
+  via3 on each pin and runs metal 4 straight to its net's track. The floorplan
+  refuses itself (kit.SizeError) where two metal-3 or metal-4 shapes come
+  closer than the rule, of two nets or of one net without touching
+  (`tests/test_layout_lim_amp.py`), and moves the row and the loop right in
+  100 nm steps until none does.
+- The top cell labels the ports in their order on their tracks, and O1P..O3N,
+  VBN, VBL and PG as well: under a layout fault only those names reach the
+  extracted netlist, and the ac bench reads them.
+- Every matched group is common-centroid (ABBA or two-dimensional) with tied
+  dummies at the row ends, in a guard ring on its well's net: S1's and each
+  lim_stage's pair (p-tap, VSS), the integrator's pair and the feedback pair
+  (p-tap), the integrator's pfet mirrors (two rows crossed, n-tap on VDD in
+  their n-well); the loads and the sense divider's two long resistors side by
+  side between dummies. The bias's M1/M2 and M3/M4 are interdigitated with
+  dummies; the layer check cannot judge them, since each pair shares its gate.
+
+| part | cell, um | area, um2 (signoff) | drawn |
+|---|---|---|---|
+| s1_stage | 58.48 x 18.17 | 1077.2 | pair of 2 x 26 single fingers in two rows, A BB AA .. B and its reverse; loads as 4 segments of 8.27 um each (D B A B A B A B A D); tail 8 fingers |
+| lim_stage (three) | 28.61 x 14.96 | 436.32 | pair AABBBBAA in two facing rows; loads as 4 segments of 5.06 um each; tail 2 fingers |
+| offset_loop | 122.37 x 53.97 | 6609.4 | pfet block (mirror stacks PC, PD, PB, PA, cascodes and their bias), nfet block (integrator pair crossed in two rows, feedback pair ABBA, nfet mirror, replicas, tail), MIM block (3 x 30 x 30 um), divider (ra 8 x 47.5 um a side, rb 2 x 20 um; R_deg 2 x 16.8 um) |
+| lim_bias | 29.65 x 30.23 | 904.9 | M1/M2 in two rows about M1, RS 5 x 3.62 um, VBL's diode and the start-up nfets; pfets in an n-well: the start-up pull stack, the 24-unit stack, M3/M4 ABBA |
+| lim_amp | 153.52 x 79.44 | 12225 | the above, the channel (8 tracks) |
+
+Three changes the layout asked of the circuit, each taken by the tool and
+regenerated in `cells/`:
+
+- The feedback pair has two fingers of 1 x 0.9 um a side (it had one): one
+  finger a side cannot be drawn common-centroid, and two fingers of half the
+  width, which LVS would take for one, carry 0.73 times the current at the same
+  VGS in the kit's model (an ngspice run of the helper that drew the loop, tt,
+  VDS 0.4 V). The tool re-solved R_deg for the same f_hp: 31.9 to 33.6 um.
+- lim_stage's loads are four series segments of 5.06 um (one of 20.24 um
+  before): the cell went from 21.41 x 30.14 um to 28.61 x 14.96 um, which sets
+  the row's height at S1's 18.17 um. Each segment's ends add the model's end
+  resistance (116.2 to 118.0 kOhm a load at tt); stage_bw at ss_hot on the
+  extracted lim_stage went from 19.76 to 19.05 MHz (`signoff sim` of stage_ac
+  on a scratch configuration holding lim_stage alone).
+- Long resistors are series segments whose extracted lengths add up to the
+  schematic's (Magic extracts body + 0.16 um a segment): S1's loads, the
+  divider, R_deg and the bias's RS (18.10 um against 18.11, inside LVS's 1 %).
+
+### Checks
+
+From `.ci/run` on a clean clone of 677114d (`signoff run
+signoff/lim_amp.toml` inside it): DRC (the kit's KLayout deck and Magic's
+rules) and LVS pass for all five cells, and pex gives the netlist that every
+bench then simulates (capacitance only, signoff's default for analog). `make
+check-layout` passes every group of lim_stage, s1_stage and offset_loop: guard
+ring, common centroid (offset 0.000 um in each), finger size and dummies.
+Where a load or the divider is drawn in segments, the check judges the
+segments on the output nets and the dummies, not the inner segments, whose
+size only LVS's total length holds.
+
+Area: lim_amp.area_um2 = 12225 um2 (the GDS's box, 95 nm of implant past
+Magic's on three sides). The specification's 20000 um2 is met; the project's
+goal of 12000 um2 is missed by 225 um2 (pending list). The parts alone take
+9900 um2, 6609 of it the loop (2700 of MIM), and the channel about 7 um of the
+height. The loop's height is set by its divider, 8 segments of 47.5 um a side,
+and its width by the l = 20 um mirror rows with their dummies; a try to make it
+3 um narrower or 2.5 um lower found no room without a change of structure
+(moving the divider out of its full-height column, or the l = 2 um pfets).
+
+### Wiring capacitance
+
+`python -m gauge.wiring` on the extracted netlist of `.ci/run` on a clean clone of
+677114d (`build/signoff/lim_amp/netlists/lim_amp.spice` there): each node's capacitors in
+all, and the largest.
+
+| node | wiring, fF | largest parts, fF |
+|---|---|---|
+| OUTP / OUTN | 7.30 / 7.89 | VSS 3.50 / 3.46, each other 1.46, S4's tail 0.88 / VDD 1.03 |
+| O1P / O1N (S1's outputs) | 32.86 / 32.30 | each other 11.50, VSS 9.27 / 9.51, VBL 2.76 / S1's tail 2.65 |
+| O2P / O2N | 18.42 / 17.67 | each other 7.04, VSS 6.63 / 6.13, S3's tail 1.24 / 1.20 |
+| O3P / O3N | 18.31 / 17.66 | VSS 7.26 / 6.14, each other 7.04, S4's tail 1.24 / 1.20 |
+| X (the loop's integrator) | 267.52 | VBN 248.85 (the MIM's plates' own overlap beyond its capacitor, 4.6 % more than its 5.4 pF), VSS 12.19 |
+
+(`doc/runs/lim_amp_layout/wiring.txt`.)
+
+S1's outputs carry the most: their 31 um channel between the pair's rows, the
+drain stubs that cross the other output's bus, and the tracks to S2 and to the
+loop's FP/FN. Their mutual part counts twice for the differential signal.
+
+One-point comparison (`doc/runs/lim_amp_layout/bw_hand.py`, output in
+`bw_hand.txt`): each stage's pole moved by its node's wiring, C = 1 / (2 pi R
+fp) from the schematic's stage poles and loads, and the four poles' -3 dB
+point scaled by the schematic's own ratio of simulated to four-pole bandwidth:
+
+```
+S1: node C 34.0 fF + wiring 44.1 fF: pole 95.6 -> 41.7 MHz
+S2: node C 44.1 fF + wiring 25.1 fF: pole 24.2 -> 15.4 MHz
+S3: node C 45.2 fF + wiring 25.0 fF: pole 23.6 -> 15.2 MHz
+S4: node C 25.6 fF + wiring 9.0 fF: pole 41.7 -> 30.8 MHz
+four poles: schematic 13.72 MHz (simulated 12.70, ratio 0.926); extracted 8.80 MHz
+bw_hand_mhz = 8.15  against the extracted run's 7.99 (+2.0 %)
+```
+
+The wiring figures carry the bandwidth's fall within 2 %: a factor of two in
+them, or a coupling counted once, would show.
+
+### Predicted, schematic and extracted
+
+Predicted: `make predict`. Schematic: `signoff sim signoff/lim_amp.toml ac
+--schematic` and `noise --schematic` on the committed cells (with the
+feedback pair's second finger). Extracted: `signoff run signoff/lim_amp.toml`
+in `.ci/run` on a clean clone of 677114d (its `spec/values.csv`).
+
+Each row at every corner (`doc/runs/lim_amp_layout/table.py` on `predicted.txt`,
+`schematic_values.csv` and `extracted_values.csv` there; a "-" is a figure that
+the source does not give: the predictor has no phase or start-up figures, the
+schematic column has only the ac and noise benches' rows, and the phase rows'
+schematic figures are on *Amplitude to phase*, from the cells before the
+feedback pair's second finger). Extracted: the ac bench and the phase bench's
+corners from the run folders of `.ci/run` on a clean clone of 677114d
+(`collect.py`, since that run was still going when this page was written); the
+start-up and noise benches, and phase_step at tt, from `signoff sim
+signoff/lim_amp.toml BENCH` on 7db1469, the same layout.
+
+| row | corner | predicted | schematic | extracted |
+|---|---|---|---|---|
+| gain | tt | 50.58 | 49.74 | 49.42 |
+| gain | ss_hot | 48.42 | 47.48 | 47.24 |
+| gain | ff_cold | 50.20 | 49.83 | 49.51 |
+| gain | sf | 48.79 | 48.29 | 48.03 |
+| gain | fs | 51.16 | 50.02 | 49.71 |
+| bandwidth | tt | 14.70 | 12.70 | 7.99 |
+| bandwidth | ss_hot | 13.01 | 11.26 | 7.01 |
+| bandwidth | ff_cold | 16.97 | 14.69 | 9.32 |
+| bandwidth | sf | 14.80 | 12.87 | 8.09 |
+| bandwidth | fs | 14.65 | 12.62 | 7.92 |
+| current | tt | 28.40 | 27.28 | 27.04 |
+| current | ss_hot | 26.07 | 25.04 | 24.91 |
+| current | ff_cold | 28.32 | 27.63 | 27.39 |
+| current | sf | 26.44 | 25.90 | 25.72 |
+| current | fs | 29.11 | 27.50 | 27.27 |
+| loop_hp | tt | 0.1617 | 0.1440 | 0.1308 |
+| loop_hp | ss_hot | 0.0881 | 0.0852 | 0.0791 |
+| loop_hp | ff_cold | 0.2382 | 0.1937 | 0.1745 |
+| loop_hp | sf | 0.1331 | 0.1118 | 0.1017 |
+| loop_hp | fs | 0.1689 | 0.1473 | 0.1338 |
+| noise | tt | 39.1 | 40.7 | 40.9 |
+| noise | ss_hot | 50.8 | 50.6 | 50.7 |
+| noise | ff_cold | 30.5 | 31.6 | 31.7 |
+| noise | sf | 40.5 | 41.7 | 41.9 |
+| noise | fs | 38.9 | 40.4 | 40.6 |
+| loop_gain | tt | - | 79.5 | 79.2 |
+| loop_gain | ss_hot | - | 76.7 | 76.4 |
+| loop_gain | ff_cold | - | 80.1 | 79.9 |
+| loop_gain | sf | - | 77.4 | 77.1 |
+| loop_gain | fs | - | 77.0 | 76.7 |
+| phase | tt | - | - | 0.290 |
+| phase | ss_hot | - | - | 0.444 |
+| phase | ff_cold | - | - | 0.257 |
+| phase | sf | - | - | 0.293 |
+| phase | fs | - | - | 0.276 |
+| phase_settled | tt | - | - | 0.0008 |
+| phase_settled | ss_hot | - | - | 0.0030 |
+| phase_settled | ff_cold | - | - | 0.0007 |
+| phase_settled | sf | - | - | 0.0003 |
+| phase_settled | fs | - | - | 0.0022 |
+| phase_residual | tt | - | - | 0.052 |
+| phase_residual | ss_hot | - | - | 0.302 |
+| phase_residual | ff_cold | - | - | 0.031 |
+| phase_residual | sf | - | - | 0.045 |
+| phase_residual | fs | - | - | 0.169 |
+| startup_settle | tt | - | - | 5.74 |
+| startup_settle | ss_hot | - | - | 8.83 |
+| startup_settle | ff_cold | - | - | 4.58 |
+| startup_settle | sf | - | - | 7.23 |
+| startup_settle | fs | - | - | 5.64 |
+| startup_off | tt | - | - | 0.0004 |
+| startup_off | ss_hot | - | - | 0.0038 |
+| startup_off | ff_cold | - | - | 0.0000 |
+| startup_off | sf | - | - | 0.0009 |
+| startup_off | fs | - | - | 0.0001 |
+| step_recovery_corners | tt | - | - | 29.3 |
+| step_recovery_corners | ss_hot | - | - | - |
+| step_recovery_corners | ff_cold | - | - | - |
+| step_recovery_corners | sf | - | - | - |
+| step_recovery_corners | fs | - | - | - |
+
+Under mismatch (tt), after extraction:
+
+- offset: 3 sigma -0.571..+0.535 mV over 100 samples (the row's 3 mV met); the
+  output's DC -117.7..+135.4 mV (1 sigma 51.4 mV), the gain at 150 kHz
+  42.18..54.41 dB, a score: some samples fall under the gain row's 46 dB, as on
+  the schematic (`signoff sim signoff/lim_amp.toml offset` on 7db1469).
+- psrr (stretch): 52.03..81.03 dB over the 20 samples, 40 the bound (the same, psrr).
+- phase_mismatch: var_deg 3.32..10.10 deg in the seven samples that had
+  finished (1 to 7; all over the 1 deg). Two runs failed: sample 11's after the
+  search moved V(X), when its rising edges crossed the period's end and the
+  windows that the bench set from their mean phase (a mean across the 0/360
+  wrap) missed them; sample 13's at the op, where three gmin steps found no
+  operating point on the rails. The other samples were still running
+  (`.ci/run` on 677114d). Missed, pending.
+- phase_residual: 3.38..10.51 deg in those seven samples, 0.031..0.302 deg at
+  the corners. Missed, pending.
+- step_recovery and step_recovery_corners: at tt 29.25 ms, 28.98 of it
+  extrapolated from the run's last period; the edge stood 17.1 deg off after the
+  step and 16.3 deg at the run's end (`signoff sim signoff/lim_amp.toml
+  phase_step --corner tt --samples 0` on 7db1469; 23.4..30.1 ms at the corners
+  on the schematic). The other corners and the 20 samples run in the sign-off
+  and had not run when this was written. Missed, pending.
+
+What extraction moved, and why:
+
+- Bandwidth fell by about a third, 11.26..14.69 MHz to 7.01..9.32 MHz (the row's
+  3 MHz is met): the wiring on the chain's nodes above, S1's outputs most
+  (44 fF on a node of 34), S2's and S3's 25 fF each on nodes of 45; the hand
+  estimate above carries it within 2 %.
+- Gain fell by 0.24..0.32 dB (47.24..49.71 dB against 47.48..50.02), the
+  current by at most 1 % (the reference is the same circuit), f_hp by 7..10 %
+  (0.079..0.174 kHz against 0.085..0.194): 4.6 % of that is the MIM's plates'
+  overlap beyond its capacitor, 249 fF more on X in a 5.4 pF capacitor; the
+  rest, and the gain's fall, were not split stage by stage here.
+- At 3 mV DC input the output's DC left by the loop moved at ss_hot from -1.05
+  to -4.31 mV: 19 uV at the input against design review R2's 20 uV, 1 uV to
+  spare (at the other corners 0.44..2.08 mV, 1.5..6.8 uV). Not traced here; the
+  extracted junctions on the loop's nA nodes, which the schematic's instances
+  lack (no diffusion areas), are the first thing to look at. fs at 85 C, not a
+  corner, was over the 20 uV already on the schematic (open items below).
+- The phase rows, the start-up and the others are in the table above.
+
+### The phase benches on the extracted netlist
+
+The extracted netlist has every finger and segment as its own device (260 MOS,
+46 of them tied dummies, and 57 poly resistors whose voltage-dependent bodies
+take about half of ngspice's time: one measuring run took 46 s with them
+replaced by linear resistors against 97 s, in a scratch run outside the
+repository; the schematic has about 120 devices and 12 resistors). The phase bench reduces it before it runs (`gauge.netreduce`,
+`tests/test_netreduce.py`): fingers on the same four nets with the same model,
+W and L become one device of m = mult = N carrying their mean junction areas
+and perimeters, and tied dummies (a MOS with one net on all four terminals, a
+resistor with both ends and its body on one net) are dropped; resistor segments,
+capacitors and names stay. 260 MOS become 115. On one measuring run of the
+bench at tt and 3 mV (11 periods), the reduced and the whole netlist gave the
+same output and V(X) to 1e-10 V at the run's end, in 25 s against 59.5 s; that
+comparison was a scratch run outside the repository. A phase run still takes
+19..20 min at a corner and 32..47 min in a mismatch sample with eight runs in
+parallel (about 5 min on the schematic), against case 4's 2 min: pending list
+(study:phase-bench-time; "CI time" below). signoff's 30 min a run is raised to
+60 for the phase benches.
+
+The offset bench solves with KLU on the extracted netlist: the default sparse
+solver's dynamic gmin stepping overflowed a resistor's voltage coefficient in
+one sample of 100 ('out of range for ^', an ngspice error, which voids the
+run); with KLU that sample and 14 others tried gave the same vos_mv to six
+digits (scratch runs of the bench's decks).
 
 ## Scores and weaknesses
 
@@ -697,7 +981,9 @@ resistors.
   copy 1.047 and 1.044 (their nA branches carry leakage there): -9.28 mV at the
   output, 28.8 uV at the input, over the 20 uV.
 - Junction leakage exists only once the layout's diffusion areas are in the
-  netlist: the schematic's instances have none.
+  netlist: the schematic's instances have none. The extracted netlist carries
+  each finger's (ad, as, pd, ps); the loop's DC residual at ss_hot moved from
+  4.4 to 19 uV there ("Layout"), not traced.
 - The noise bench's figure leaves out every res_xhigh_po body (see "S1's
   noise"): 40.61 uVrms at tt against 43.09 uVrms with plain resistors.
 
@@ -748,3 +1034,16 @@ with the mismatch samples, 75 s; its four faults 43 s). With the phase benches
 time and 227 min of CPU time, lim_amp's spec check 27 min 22 s. The plan's budget
 is under 60 minutes on 2 cores (*Design review*, "CI time budget"); the phase
 bench's time is on the pending list.
+
+With the layout, every row runs on the extracted netlist. `.ci/run` on a clean
+clone of commit 677114d (empty HOME, this machine's 8 CPUs) passed its tests
+(491, 8 min 36 s), the layer check, the proof, and lim_amp's DRC, LVS, pex and
+rebuilt checks within 15 min. Its spec check then spent 20 min on the ac bench
+and the five corners' phase runs, and 32..47 min on each mismatch sample's phase
+run, eight at a time. The twenty samples alone come to about 2 h, and phase_step
+(25 runs) comes after them: the whole run takes about three hours. That run was
+still going when this page was written, and the figures above that come from it
+are those it had written. The plan's budget is 60 min on two cores, with 120 as
+the hard limit. The time is on the pending list (study:phase-bench-time), and
+*Layout* gives where it goes.
+

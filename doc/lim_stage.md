@@ -49,19 +49,26 @@ review*, first review).
 ## Layout
 
 The layout is written by `gauge layout lim_stage` into `layout/lim_stage.tcl`
-and built by `make layout` with Magic. The pair sits in two facing rows, each
-dummy-A-B-B-A-dummy in 2-finger units about a shared drain, so the A and B
-centroids coincide on both axes. The dummies have the pair's L and finger width
-with gate, source and drain on VSS, and a p-tap ring on VSS (tap, contacts, li
-and met1) encloses the pair and the tail. The two loads stand side by side
-between two dummy resistors, in a second loop of the ring. The outputs leave the
-channel between the rows sideways onto the loads, which keeps their wiring
-capacitance low: the stage's bandwidth at ss_hot is set by it.
+and built by `make layout` with Magic; `gauge/layout/lim_stage.py` draws S1
+(`s1_stage`) with the same function and a plan of its own. The pair sits in two
+facing rows, each dummy-A-A-B-B-B-B-A-A-dummy in 2-finger units about a shared
+drain (AABBBBAA), so the A and B centroids coincide on both axes. The dummies
+have the pair's L and finger width with gate, source and drain on VSS, and a
+p-tap ring on VSS (tap, contacts, li and met1) encloses the pair and the tail.
+The two loads stand side by side between two dummy resistors, in a second loop
+of the ring, each drawn as four series segments of 5.06 um (4.9 um of body;
+Magic extracts l = 5.06 um a segment, 20.24 um a load as in the schematic), so
+that the cell is 28.61 x 14.96 um: one segment of 20.24 um made it 21.41 x
+30.14 um, and it sets the height of lim_amp's row of stages. The outputs leave
+the channel between the rows sideways onto the loads, which keeps their wiring
+capacitance low: the stage's bandwidth at ss_hot is set by it. Every port comes
+to an 800 nm metal-3 pin along the cell's bottom edge, where lim_amp's top cell
+reaches it (*lim_amp*, "Layout").
 
 | figure | value | run |
 |---|---|---|
-| area | 643.14 um2 | `signoff run signoff/lim_amp.toml` on the tree that this table was committed with |
-| wiring capacitance | 25.82 fF | same run |
+| area | 436.32 um2 | `signoff run signoff/lim_amp.toml --only drc,lvs` on commit 677114d |
+| wiring capacitance of OUTP / OUTN | 4.55 / 4.53 fF (VSS 1.76 / 1.58, each other 1.32, the tail 0.88 / 0.82) | `python -m gauge.wiring` on the netlist that `signoff sim signoff/lim_amp.toml stage_ac` extracted on commit 7db1469 |
 
 ## Predicted against simulated
 
@@ -73,28 +80,31 @@ inputs at vdd - 0.3 V and loads each output with 40 fF.
 
 The predictions come from `gauge.predict.stage_figures` on the sizing, the
 schematic figures from `signoff sim signoff/lim_amp.toml stage_ac --schematic
---corner CORNER`, and the extracted ones from `signoff run
-signoff/lim_amp.toml`, all on the tree that this table was committed with.
+--corner CORNER` on the tree that the predicted and schematic columns were
+committed with, and the extracted ones from `signoff sim signoff/lim_amp.toml
+stage_ac` on commit 7db1469 (the layout with its loads in four segments and its
+pins).
 
 | corner | gain, dB (pred / sch / ext) | bw, MHz (pred / sch / ext) | current, uA (pred / sch / ext) | tail node, mV (pred / sch / ext) |
 |---|---|---|---|---|
-| tt | 12.74 / 12.78 / 12.78 | 27.09 / 26.67 / 23.33 | 2.769 / 2.769 / 2.769 | 369.7 / 368.3 / 368.3 |
-| ss_hot | 12.82 / 12.82 / 12.82 | 23.57 / 23.13 / 20.15 | 2.759 / 2.748 / 2.748 | 329.6 / 327.1 / 327.1 |
-| ff_cold | 12.55 / 12.67 / 12.67 | 31.87 / 31.53 / 27.69 | 2.766 / 2.798 / 2.798 | 401.3 / 400.4 / 400.4 |
-| sf | 12.85 / 12.86 / 12.86 | 27.13 / 26.80 / 23.55 | 2.793 / 2.793 / 2.793 | 398.4 / 397.9 / 397.9 |
-| fs | 12.66 / 12.71 / 12.71 | 27.05 / 26.55 / 23.12 | 2.745 / 2.744 / 2.744 | 340.5 / 338.6 / 338.6 |
+| tt | 12.74 / 12.78 / 12.75 | 27.09 / 26.67 / 22.03 | 2.769 / 2.769 / 2.769 | 369.7 / 368.3 / 368.3 |
+| ss_hot | 12.82 / 12.82 / 12.78 | 23.57 / 23.13 / 19.05 | 2.759 / 2.748 / 2.748 | 329.6 / 327.1 / 327.2 |
+| ff_cold | 12.55 / 12.67 / 12.63 | 31.87 / 31.53 / 26.13 | 2.766 / 2.798 / 2.798 | 401.3 / 400.4 / 400.4 |
+| sf | 12.85 / 12.86 / 12.82 | 27.13 / 26.80 / 22.23 | 2.793 / 2.793 / 2.793 | 398.4 / 397.9 / 398.0 |
+| fs | 12.66 / 12.71 / 12.67 | 27.05 / 26.55 / 21.84 | 2.745 / 2.744 / 2.744 | 340.5 / 338.6 / 338.6 |
 
-Gain, current and tail node do not change with extraction, since they are set
-at 150 kHz and at DC. The gain is at least the target's 12.46 dB (4.2 V/V) at
-every corner, lowest at ff_cold, the corner that sets the load. The prediction
-reads the bandwidth 1 to 2 % above the schematic. It read 6 to 7 % above until
-the predictor counted the pair's gate overlap capacitance (cgso = cgdo from the
+Current and tail node do not change with extraction, since they are set at DC;
+the gain moves by -0.03..-0.04 dB (not traced). The gain is at least the target's 12.46 dB (4.2 V/V) at every
+corner, lowest at ff_cold, the corner that sets the load. The prediction reads
+the bandwidth 1 to 2 % above the schematic. It read 6 to 7 % above until the
+predictor counted the pair's gate overlap capacitance (cgso = cgdo from the
 kit's models, which the tables' intrinsic capacitances leave out; *lim_amp*,
 "Predicted against simulated"), and the layout's junctions and wires take
-another 12 to 13 %. The lowest bandwidth, 20.15 MHz at ss_hot, is 34 % above the row, and the
-lowest gain, 12.67 dB at ff_cold, is 0.67 dB above it. The tail node stays at
-least 101 mV above the headroom bound at fs and ss_hot, the corners that design
-review R3 names.
+another 17 to 18 % (12 to 13 % with the loads in one segment, before lim_amp's
+row asked for a lower cell). The lowest bandwidth, 19.05 MHz at ss_hot, is 27 %
+above the row, and the lowest gain, 12.63 dB at ff_cold, is 0.63 dB above it.
+The tail node stays at least 101 mV above the headroom bound at fs and ss_hot,
+the corners that design review R3 names.
 
 The earlier sizing (L 0.75 um, 3.274 uA) put the extracted pole at 24.30 MHz at
 ss_hot and the gain at 12.34 dB at ff_cold, under the target's 12.46 dB. Landing
