@@ -56,10 +56,12 @@ First review
        across the loop's capacitor in the template and in the loop's floorplan
        (a metal-3 resistor body, so the faulted layout still matches its
        schematic: LVS of the patched loop passes); caught by spec:gain on the
-       schematic (10.6..26.7 dB); signoff's faults check on the extracted
-       netlist had not run when this was written (``.ci/run`` on a clean clone
-       of 677114d was still in its spec check)
-     - built; the check after extraction open
+       schematic (10.6..26.7 dB) and after extraction (11.44..28.30 dB at the
+       five corners: ``signoff sim signoff/lim_amp.toml ac`` on a copy of
+       7763405 with the patch applied and ``make schematics layout`` run, as
+       signoff's faults check does; that check itself had not run when this was
+       written)
+     - built
    * - R6
      - open_tail cannot fail a current row that has only a maximum
      - row current_min (22.1 uA: the lowest prediction less 15 %), met after
@@ -105,10 +107,11 @@ First review
        its current on a bench-side copy (the extracted netlist renumbers
        devices); after extraction started at every corner, settle 4.58..8.83
        ms, start-up device 0.0038 nA at most (``signoff sim
-       signoff/lim_amp.toml startup`` on 7db1469); the fault's check after
-       extraction had not run when this was written (LVS of the patched bias
-       passes)
-     - built and laid out; the faults check open
+       signoff/lim_amp.toml startup`` on 7db1469); no_startup after extraction:
+       started 0 at every corner (the same bench on a copy of 7763405 with the
+       patch applied and ``make schematics layout`` run; LVS of the patched
+       bias passes)
+     - built and laid out
 
 A second fact about the kit came up while the stage was sized: instances of
 nfet_01v8_lvt and pfet_01v8_lvt with 1 um fingers and a total W of 4 to 7 um
