@@ -251,6 +251,22 @@ draw of faults was run on lim_stage's layout. Each finding was repaired.
      - ``tests/test_guard.py`` (Magic builds of each mutation, and synthetic
        rows in both orders)
 
+Findings on the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - finding
+     - repair
+     - test or run that covers it
+   * - Pages read as holding the rows over 1.14..1.26 V and -40..85 C, and
+       step-down recovery for a step up.
+     - Stated as failing in *lim_amp*, "Benches, rows and faults", and
+       *Amplitude to phase*, "The phase_step bench".
+     - None, no bench runs them.
+
 CI time budget
 --------------
 

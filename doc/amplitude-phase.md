@@ -186,6 +186,11 @@ with the amplitude before the step; to recover in 10 ms from 300 mV the error
 must start under 0.13 deg, V(X) within 0.15 mV of its place at 3 mV, which asks
 Vo of a few uV at the output.
 
+No bench steps the amplitude up. After a step up, from 3 to 300 mV, the loop
+settles about a hundred times more slowly than after a step down, since its
+slope falls as 1/A. Until it has settled, the edge at 300 mV stands off its
+steady state, at ss_hot by more than the phase row's 1 deg.
+
 ## The hand model
 
 `gauge.predict.phase_curve(figures)` evaluates, from the tool's sizing and the

@@ -159,7 +159,12 @@ corner (its `spec/values.csv`). Each cell: predicted / simulated (error).
 Each bench is a plain ngspice deck in `benches/`; signoff runs each at the five
 corners (the offset bench with 100 mismatch samples, the psrr bench with 20),
 on the extracted netlist since lim_amp has a layout ("Layout" gives those
-figures). The table below is the schematic's, from `signoff run
+figures). The rows are held at these five corners only, not over the whole
+supply (1.14..1.26 V) and temperature (-40..85 C) range that *schema-gauge:
+architecture*, section 1, gives. Inside that range the gain falls under the
+gain row's 46 dB at ss and -40 C, and the phase spread over 3..300 mV exceeds
+the phase row's 1 deg at sf, 1.26 V and -40 C. No bench of the project runs
+at either point. The table below is the schematic's, from `signoff run
 signoff/lim_amp.toml` before the layout (its spec check 27 min on this
 machine's 8 CPUs with the phase benches of *Amplitude to phase*, which take
 most of it; these five benches about 2 min). The start-up bench now reads the
