@@ -71,9 +71,12 @@ First review
        top cell labels; on the faulted extraction 15.07..16.61 uA and
        -64.9..-62.9 dB at the five corners (``signoff sim signoff/lim_amp.toml
        ac`` on a copy with the fault's build run in it, commit 7db1469), so both
-       rows fail; signoff's faults check itself had not run on 7db1469 when this
-       was written (*lim_amp*, "Benches, rows and faults")
-     - built; the faults check open
+       rows fail; the faults check builds both at once, so the script turns
+       Magic's file locks off and fails when the cut does not take
+       (``tests/test_open_tail.py``; *lim_amp*, "Benches, rows and faults")
+     - built; both caught by the faults check in ``.ci/run`` on a clean clone
+       of 938292a; on 518e022 a locked build cut nothing and
+       open_tail_current was missed
    * - R7
      - the phase bench as first written costs 9.4 CPU-hours a run
      - cosine onset; 40 ns steps with 3 ns breakpoints in a window around each

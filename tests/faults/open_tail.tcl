@@ -4,6 +4,9 @@
 # cell in memory; the .mag files are left as they are (lim_amp.mag names its parts' folder by the absolute path
 # of the tree that built it, which in a copy of the project is the original's). Run by signoff's fault check on
 # its copy of the project, from the copy's root.
+# signoff builds both open_tail faults at once and both load the original's s1_stage.mag, so Magic's file
+# locks are turned off: with them the second build opened the cell read-only and cut nothing.
+locking disable
 cd build/mag
 units microns
 snap internal
@@ -22,7 +25,20 @@ set x0 [lindex $outline 0]
 set x1 [lindex $outline 2]
 set y1 [lindex $outline 3]
 box values $x0 [expr {$y1 + 0.05}] $x1 [expr {$y1 + 0.35}]
+select area metal1
+if {[lindex [what -list] 0] eq ""} {
+    puts stderr "open_tail: no metal 1 over s1_stage's tail sources"
+    exit 1
+}
+select clear
 erase metal1
+
+# the cut must have taken
+select area metal1
+if {[lindex [what -list] 0] ne ""} {
+    puts stderr "open_tail: metal 1 over s1_stage's tail sources is still there (cell not editable?)"
+    exit 1
+}
 select clear
 gds write ../gds/s1_stage.gds
 load lim_amp
