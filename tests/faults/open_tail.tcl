@@ -5,7 +5,7 @@
 # of the tree that built it, which in a copy of the project is the original's). Run by signoff's fault check on
 # its copy of the project, from the copy's root.
 # signoff builds both open_tail faults at once and both load the original's s1_stage.mag, so Magic's file
-# locks are turned off: with them the second build opened the cell read-only and cut nothing.
+# locks are turned off. With them the second build opens the cell read-only and cuts nothing.
 locking disable
 cd build/mag
 units microns

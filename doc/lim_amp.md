@@ -194,7 +194,7 @@ Faults (signoff's faults check, in the same run):
 |---|---|---|
 | short_offset_cap | a metal-3 bridge across the loop's capacitor, X to VBN (patch to the template, and to the loop's floorplan, where the bridge is a metal-3 resistor body of 2 x 1.14 um, so that the layout still matches) | spec:gain: 10.6..26.7 dB at the five corners on the schematic (scratch runs of the ac bench on the faulted netlist); after extraction 11.44..28.30 dB (`signoff sim signoff/lim_amp.toml ac` on a copy of 7763405 with the patch applied and `make schematics layout` run) |
 | no_startup | the start-up device removed (patch to the template and, since the layout, to the bias's floorplan, so that the layout still matches) | spec:startup: started 0 at every corner, the bias not up at 20 us (schematic); after extraction started 0 at every corner (`signoff sim signoff/lim_amp.toml startup` on a copy of 7763405 with the patch applied and `make schematics layout` run) |
-| open_tail_current, open_tail_gain | S1's tail source opened in the built layout: `tests/faults/open_tail.tcl` cuts the metal-1 stubs that tie the tail's sources to the ring, and writes s1_stage's and lim_amp's GDS again (design review R6) | spec:current_min and spec:gain, one entry each: on the faulted extraction 15.07..16.61 uA and -64.9..-62.9 dB at the five corners (`signoff sim signoff/lim_amp.toml ac` on a copy of the project with the fault's build run in it, commit 7db1469). The script of commit 677114d edited S1 in the copy's `.mag` and then loaded lim_amp, whose `.mag` names the folder of the tree that built it, so Magic went back to the unedited S1 and wrote the same GDS: its faults check could not catch the fault. 7db1469 writes both GDS files from the edited cell in memory, and the ac deck sets `.nodeset` only on nets that the top cell labels (under the fault ngspice stopped on the loop's SPD). The faults check builds both entries at once, and both load the original tree's `s1_stage.mag`, so the script turns Magic's file locks off (with them one build opened the cell read-only and cut nothing, in `.ci/run` on a clean clone of 518e022) and fails when the stubs are missing or still there after the cut (`tests/test_open_tail.py`) |
+| open_tail_current, open_tail_gain | S1's tail source opened in the built layout: `tests/faults/open_tail.tcl` cuts the metal-1 stubs that tie the tail's sources to the ring, and writes s1_stage's and lim_amp's GDS again (design review R6) | spec:current_min and spec:gain, one entry each: on the faulted extraction 15.07..16.61 uA and -64.9..-62.9 dB at the five corners (`signoff sim signoff/lim_amp.toml ac` on a copy of the project with the fault's build run in it, commit 7db1469). The script of commit 677114d edited S1 in the copy's `.mag` and then loaded lim_amp, whose `.mag` names the folder of the tree that built it, so Magic went back to the unedited S1 and wrote the same GDS: its faults check could not catch the fault. 7db1469 writes both GDS files from the edited cell in memory, and the ac deck sets `.nodeset` only on nets that the top cell labels (under the fault ngspice stopped on the loop's SPD). The faults check builds both entries at once from the original tree's `s1_stage.mag`, so the script turns Magic's file locks off and fails when the stubs are missing or still there after the cut (`tests/test_open_tail.py`) |
 
 Every deck guards against a false operating point: ngspice's dynamic gmin
 stepping can land on the kit resistors' non-physical branch (the sense divider
